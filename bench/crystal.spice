@@ -1,0 +1,12 @@
+* ABS07W motional model with the board stray across the pins
+* preset is the XIN peak amplitude to start from: a 1 us current pulse across
+* cm leaves the motional capacitor charged as at that amplitude, which needs no
+* initial condition and so no uic
+.subckt crystal xin xout preset=0 kick=1u
+rm xin m1 70k
+lm m1 m2 6.94k
+cm m2 xout 3.4f
+c0 xin xout 1.3p
+cstray xin xout 1.5p
+ipreset xout m2 pulse(0 {2 * preset * (2.8p + 11p) / 1u} {kick} 10n 10n {1u - 10n} 1)
+.ends crystal

@@ -1,0 +1,32 @@
+xo32k startup: supply ramp, RST_N low for 1 ms, crystal preset at 150 mV peak
+
+.include ../ip/xo32k.spice
+.include crystal.spice
+.include logic.spice
+
+.param vdd=1.8
+.param fclk=32768
+.param ramp=100u
+
+* supplies and SoC inputs
+vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+ibias ibias 0 pwl(0 0 {ramp} 15n)
+vreference reference 0 pwl(0 0 {ramp} 60m)
+rreference reference vref 100k
+vclock clock 0 pulse(0 {vdd} {ramp + 0.25 / fclk} 5n 5n {0.5 / fclk - 5n} {1 / fclk})
+rclock clock clk 1k
+vreset reset 0 pwl(0 0 1m 0 1.00001m {vdd})
+rreset reset rst_n 1k
+
+* macro, crystal and logic
+xmacro vdd 0 ibias xin xout vref clk rst_n det_en d0 d1 d2 d3 d4 amp_raw clk_out xo32k
+xcrystal xin xout crystal preset=0.15 kick={ramp}
+xlogic clk rst_n amp_raw det_en d0 d1 d2 d3 d4 amp_ok locked fail xo_logic level={vdd}
+cload clk_out 0 50f
+
+.control
+save v(xin) v(clk_out) v(amp_ok) v(vdd)
+tran 50n 6m 0 50n
+wrdata startup.txt v(amp_ok) v(clk_out) v(xin) v(vdd)
+.endc
+.end

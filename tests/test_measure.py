@@ -1,0 +1,121 @@
+import math
+
+import numpy as np
+import pytest
+
+from xo32k import measure
+from xo32k.measure import MeasureError
+
+FREQUENCY = 32768.0
+
+
+def sine(amplitude=0.1, cycles=60, points=200, offset=0.4, growth=0.0, frequency=FREQUENCY):
+    time = np.arange(cycles * points) / (points * frequency)
+    envelope = amplitude * np.exp(growth * time)
+    return time, offset + envelope * np.sin(2 * math.pi * frequency * time)
+
+
+def square(duty, cycles=20, points=1000, frequency=FREQUENCY):
+    time = np.arange(cycles * points) / (points * frequency)
+    phase = (time * frequency) % 1.0
+    return time, np.where(phase < duty, 1.8, 0.0)
+
+
+def test_frequency_of_a_known_sine():
+    time, value = sine(frequency=32770.0)
+    assert measure.frequency(time, value, 0.4) == pytest.approx(32770.0, rel=1e-6)
+
+
+def test_frequency_is_not_off_by_two():
+    time, value = sine(frequency=FREQUENCY / 2, cycles=40)
+    assert measure.frequency(time, value, 0.4) == pytest.approx(FREQUENCY / 2, rel=1e-6)
+
+
+def test_frequency_over_the_last_periods():
+    time, value = sine(cycles=30)
+    assert measure.frequency(time, value, 0.4, periods=16) == pytest.approx(FREQUENCY, rel=1e-6)
+    with pytest.raises(MeasureError):
+        measure.frequency(time, value, 0.4, periods=100)
+
+
+def test_duty_cycle_and_its_edges():
+    time, value = square(0.3)
+    assert measure.duty_cycles(time, value, 0.9) == pytest.approx(0.3, abs=2e-3)
+    # the complement: a swapped edge would read 0.3 here
+    assert measure.duty_cycles(time, 1.8 - value, 0.9) == pytest.approx(0.7, abs=2e-3)
+
+
+def test_crossings_rise_and_fall_differ():
+    time, value = sine(cycles=4)
+    rises = measure.crossings(time, value, 0.4, "rise")
+    falls = measure.crossings(time, value, 0.4, "fall")
+    assert falls[0] - rises[0] == pytest.approx(0.5 / FREQUENCY, rel=1e-3)
+    with pytest.raises(MeasureError):
+        measure.crossings(time, value, 0.4, "both")
+
+
+def test_cycle_amplitude_is_the_peak():
+    _, amplitudes = measure.cycle_amplitudes(*sine(amplitude=0.11))
+    assert amplitudes == pytest.approx(0.11, rel=1e-3)
+
+
+def test_envelope_growth_and_decay_have_their_sign():
+    rate = 0.02 * FREQUENCY / 400  # 2% over 400 cycles
+    assert measure.envelope_change_pct(*sine(growth=rate, cycles=120)) == pytest.approx(100 * math.expm1(0.02), rel=1e-2)
+    assert measure.envelope_change_pct(*sine(growth=-rate, cycles=120)) == pytest.approx(100 * math.expm1(-0.02), rel=1e-2)
+
+
+def test_envelope_needs_enough_cycles():
+    with pytest.raises(MeasureError):
+        measure.envelope_change_pct(*sine(cycles=25))
+
+
+def test_first_lasting_takes_the_last_rise():
+    time = np.linspace(0, 10, 1001)
+    value = np.where((time > 2) & (time < 3), 1.0, 0.0) + np.where(time > 6, 1.0, 0.0)
+    assert measure.first_lasting(time, value, 0.5) == pytest.approx(6.0, abs=0.02)
+    with pytest.raises(MeasureError):
+        measure.first_lasting(time, 1.0 - value, 0.5)
+
+
+def test_level_crossing_in_either_order():
+    assert measure.level_crossing([80, 120], [40, 80], 60) == pytest.approx(100)
+    assert measure.level_crossing([120, 80], [80, 40], 60) == pytest.approx(100)
+    assert measure.level_crossing([80, 120, 160], [70, 50, 30], 60) == pytest.approx(100)
+    with pytest.raises(MeasureError):
+        measure.level_crossing([80, 120], [10, 20], 60)
+
+
+def test_lowest_passing_from_above_and_below():
+    for answer in (0, 5, 6, 31):
+        for start in (0, 6, 31):
+            code, seen = measure.lowest_passing(lambda code: code >= answer, start)
+            assert code == answer
+            assert all(result == (checked >= answer) for checked, result in seen.items())
+    with pytest.raises(MeasureError):
+        measure.lowest_passing(lambda code: False, 6)
+
+
+def test_garbled_records_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.frequency([0, 1, 1, 2], [0, 1, 0, 1], 0.5)
+    with pytest.raises(MeasureError):
+        measure.duty_cycles([0, 1, 2], [0, float("nan"), 1], 0.5)
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "missing.txt", 1)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 0.1\n1e-6 oops\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(garbled, 1)
+    short = tmp_path / "short.txt"
+    short.write_text("0 0.1 0 0.2\n1e-6 0.2 1e-6 0.3\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(short, 1)
+
+
+def test_wrdata_columns(tmp_path):
+    record = tmp_path / "record.txt"
+    record.write_text("0 0.1 0 0.5\n1e-6 0.2 1e-6 0.6\n2e-6 0.3 2e-6 0.7\n")
+    time, first, second = measure.read_wrdata(record, 2)
+    assert list(first) == [0.1, 0.2, 0.3]
+    assert list(second) == [0.5, 0.6, 0.7]

@@ -1,0 +1,81 @@
+"""ngspice runs for the command benches, on the corner that signoff hands over."""
+
+import dataclasses
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FREQUENCY = 32768.0
+PERIOD = 1.0 / FREQUENCY
+BOLTZMANN_OVER_Q = 8.617333e-5
+
+ERROR = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
+                   r"Unable to open input file|no such vector|could not find a valid modelname")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @property
+    def thermal_voltage(self):
+        return BOLTZMANN_OVER_Q * (self.temp + 273.15)
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                       Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+        except KeyError as missing:
+            raise SimulationError(f"{missing} is not set: run this through signoff, or set the SIGNOFF_ variables") from None
+
+
+def run(corner, name, body):
+    """Run one deck in the corner's folder and return its log. Any ngspice error raises."""
+    deck = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    deck.write_text(f"* {name} at {corner.name}\n.include \"{corner.header}\"\n.include \"{corner.netlist}\"\n{body}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0 or ERROR.search(text):
+        found = ERROR.search(text)
+        raise SimulationError(f"{name}: ngspice failed ({found[0] if found else f'exit {done.returncode}'}); see {log}")
+    return text
+
+
+def values(text):
+    """{name: value} of the 'name = number' lines that print and meas write."""
+    found = {}
+    for name, number in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\b", text):
+        try:
+            found[name.lower()] = float(number)
+        except ValueError:
+            continue
+    return found
+
+
+def need(found, *names):
+    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
+    if missing:
+        raise SimulationError(f"ngspice printed no value for {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def code_sources(code, supply="{vdd}"):
+    """Voltage sources that hold D0..D4 at a code."""
+    if not 0 <= code <= 31:
+        raise ValueError(f"code {code} is outside 0..31")
+    return "\n".join(f"vcode{bit} d{bit} 0 {supply if code >> bit & 1 else 0}" for bit in range(5))

@@ -3,7 +3,7 @@
 import sys
 
 from xo32k.spice import Corner
-from xo32k.transistor import core_bias, detector_threshold, envelope, predicted_code, threshold_code
+from xo32k.transistor import calibration_point, core_bias, envelope
 
 GROW_AMPLITUDE = 0.050
 DECAY_AMPLITUDE = 0.250
@@ -11,12 +11,9 @@ DECAY_AMPLITUDE = 0.250
 
 def main():
     corner = Corner.from_environment()
-    middle = core_bias(corner, 6)
-    a_th, splits = detector_threshold(corner, middle.at(0.11)[0])
+    a_th, predicted, k_s, changes = calibration_point(corner)
     print(f"a_th_mv = {a_th * 1e3:.3f}")
-    start = predicted_code(a_th, middle)
-    print(f"k_s_predicted = {start}")
-    k_s, changes = threshold_code(corner, a_th, lambda code: core_bias(corner, code), start)
+    print(f"k_s_predicted = {predicted}")
     for code, change in sorted(changes.items()):
         print(f"change_at_a_th_code{code}_pct = {change:.4f}")
     print(f"k_s = {k_s}")

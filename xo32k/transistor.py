@@ -25,7 +25,8 @@ def detector_threshold(corner, xin_bias):
     stop = 150e-6 + 120 * PERIOD
     lines += [".control", f"tran {PERIOD / 100:.6g} {stop:.6g} 0 {PERIOD / 100:.6g}"]
     for index in range(len(AMPLITUDES)):
-        lines.append(f"meas tran split{index} avg v(vrep{index})-v(vdet{index}) from={stop - 16 * PERIOD:.6g} to={stop:.6g}")
+        lines += [f"let difference{index} = v(vrep{index}) - v(vdet{index})",
+                  f"meas tran split{index} avg difference{index} from={stop - 16 * PERIOD:.6g} to={stop:.6g}"]
     lines += [".endc"]
     found = values(run(corner, "detector_threshold", "\n".join(lines)))
     splits = [abs(value) for value in need(found, *(f"split{index}" for index in range(len(AMPLITUDES))))]
@@ -97,6 +98,35 @@ def threshold_code(corner, a_th, bias_of, start):
 
     k_s, _ = lowest_passing(grows, start, 1, 31)
     return k_s, changes
+
+
+def calibration_point(corner):
+    """A_th, then k_s searched from its prediction. Returns (a_th, predicted, k_s, {code: change at A_th})."""
+    middle = core_bias(corner, 6)
+    a_th, _ = detector_threshold(corner, middle.at(0.11)[0])
+    predicted = predicted_code(a_th, middle)
+    k_s, changes = threshold_code(corner, a_th, lambda code: core_bias(corner, code), predicted)
+    return a_th, predicted, k_s, changes
+
+
+def locked_current(corner, code, amplitude):
+    """Mean supply current of the whole macro at a held code with the detector off, crystal ringing near its amplitude."""
+    start, stop = 1.5e-3, 1.5e-3 + 64 * PERIOD
+    body = "\n".join([
+        f".include \"{ROOT}/ip/xo32k.spice\"", f".include \"{ROOT}/bench/crystal.spice\"",
+        "vsupply vdd 0 {vdd}", "ibias ibias 0 15n", "vreference vref 0 60m", "vclock clk 0 0",
+        "vreset reset 0 pwl(0 0 200u 0 200.1u {vdd})", "rreset reset rst_n 1k", "vdet_en det_en 0 0", code_sources(code),
+        "xmacro vdd 0 ibias xin xout vref clk rst_n det_en d0 d1 d2 d3 d4 amp_raw clk_out xo32k",
+        f"xcrystal xin xout crystal preset={amplitude} kick=210u", "cload clk_out 0 50f",
+        ".control", "save i(vsupply) v(clk_out)", f"tran {PERIOD / 100:.6g} {stop:.6g} 0 {PERIOD / 100:.6g}",
+        f"meas tran supply avg i(vsupply) from={start:.6g} to={stop:.6g}",
+        f"meas tran clock_high max v(clk_out) from={start:.6g} to={stop:.6g}",
+        f"meas tran clock_low min v(clk_out) from={start:.6g} to={stop:.6g}", ".endc"])
+    found = values(run(corner, f"locked_current_{code}", body))
+    supply, high, low = need(found, "supply", "clock_high", "clock_low")
+    if high < 0.9 * corner.vdd or low > 0.1 * corner.vdd:
+        raise SimulationError(f"CLK_OUT swings only from {low:.3f} to {high:.3f} V at code {code}, so the current is not that of a running macro")
+    return -supply
 
 
 def predicted_code(a_th, bias, unit=15e-9):

@@ -1,9 +1,11 @@
 .subckt squarer VDD VSS VBP RST_N XOUT CLK_OUT
 
 * coupling capacitor
+* 1 pF against about 25 fF at IN, so the 1.3 nA servo moves IN by only 20 mV in a half period
 xcc XOUT IN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * nmos bias, 4.4 nA
+* fractions of 15 nA come from series stacks of the diode's own size, because narrow pfet_01v8 mirrors do not scale with w
 xbp1 BP1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xbp2 VBN VBP BP1 VDD sky130_fd_pr__pfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xbn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -13,7 +15,7 @@ xrstn RST RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218
 xrstp RST RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * stage 1, 8.8 nA up against 4.4 nA down
-* MP sets the gain and both edges move at 4.4 nA
+* xs1p sets the gain, and both edges move at 4.4 nA
 xs1pa S1PA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xs1pb S1P VBP S1PA VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xs1p S1 IN S1P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -21,7 +23,7 @@ xs1n S1 IN S1N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1
 xs1nl S1N VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * reset switch across stage 1
-* stacked long devices, because the open switch must leak far less than the 0.34 nA servo
+* stacked long devices, so that the open switch leaks far less than the servo current
 xsw1 IN RST SWM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xsw2 SWM RST S1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
@@ -53,16 +55,17 @@ xqd1 QD1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd
 xqd2 QD2 VBN QD1 VSS sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xqd3 QD3 VBN QD2 VSS sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xqd4 VQP VBN QD3 VSS sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xqp VQP VQP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=8 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xqpc VQN VQP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=8 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xqn VQN VQN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xqp VQP VQP VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=8 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xqpc VQN VQP VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=8 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xqn VQN VQN VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * duty servo into IN
-* sinks while CLK_OUT is high and sources while it is low, so IN settles where the duty is 50%
-* switches sit at the rails and short limiters at IN, so that no collapsed node dumps charge into IN
+* four inversions from IN, so the servo reads CLK_OUT itself, sinks while it is high and sources while it is low
+* switches sit at the rails and the limiters at IN, so no collapsed node dumps charge into IN
+* l=9.5 against 8 on its diode sets the down charge about 5% below the up charge, which centres the duty at every corner
 xcsp CPP CLK_OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xclp IN VQP CPP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=8 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xcln IN VQN CPN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8.8 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xclp IN VQP CPP VDD sky130_fd_pr__pfet_01v8 w=1.68 l=8 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xcln IN VQN CPN VSS sky130_fd_pr__nfet_01v8 w=1.68 l=9.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 xcsn CPN CLK_OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * wire loads

@@ -1,0 +1,85 @@
+threshold: XIN peak amplitude at which amp_ok goes high, amp_det and amp_cmp with mismatch
+
+.include bias.spice
+
+* XIN runs 2048 Hz above CLK, so 16 clock cycles (17 XIN cycles, 488.28 us) sample 16 phases
+* evenly over one crystal cycle. The CPU limit of a mismatch sample rules out an offset of tens
+* of Hz, whose full phase sweep would take tens of milliseconds at every amplitude.
+.param fclk=32768
+.param fxin={fclk + 2048}
+
+* supply and bias
+vsupply vdd 0 {vdd}
+xbias vdd 0 vbp bias_ref
+vreset reset 0 pwl(0 0 {1/2048} 0 {1/2048 + 10n} {vdd})
+rreset reset rst_n 1k
+
+* xin through the crystal pin load, amplitude set between runs by valter
+vamplitude amplitude 0 0
+bdrive drive 0 v = 0.45 + v(amplitude)*sin(2*pi*fxin*time)
+rxin drive xin 10k
+cxin xin 0 22p
+
+* reference and clock
+* The clock is stopped while the detector settles, only to save time. The comparator then
+* sits in precharge and holds its latch, and its gates load vdet and vrep as in operation.
+vreference reference 0 60m
+rreference reference vref 100k
+vclock clock 0 pulse(0 {vdd} {0.25/fclk} 5n 5n {0.5/fclk - 5n} {1/fclk})
+vgate gate 0 0
+bgate clock_gated 0 v = v(clock)*v(gate)
+rclock clock_gated clk 1k
+
+* detector and comparator
+xdetector vdd 0 vbp xin rst_n vdd vdet vrep amp_det
+xcomparator vdd 0 vbp clk vdd vdet vrep vref amp_ok amp_cmp
+cload amp_ok 0 5f
+
+.control
+save v(amp_ok) v(vdd)
+let period = 1/2048
+let rcgain = 1/sqrt(1 + (2*pi*34816*10k*22p)^2)
+
+* settling before each burst, in periods, for the step that bisection takes there
+compose settle values 10 7 6 5 4 3 2
+
+* reset with xin at its dc point
+let tstop = period
+stop when time = $&tstop
+tran 0.1u 40m 0 1u
+
+* bisection from 80 to 160 mV peak
+let low = 0.08
+let high = 0.16
+let step = 0
+while step < 7
+  let amplitude = (low + high)/2
+  alter vamplitude dc=$&amplitude
+  let tstop = tstop + settle[step]*period
+  stop when time = $&tstop
+  resume
+
+  alter vgate dc=1
+  let tburst = tstop
+  let tstop = tstop + period
+  stop when time = $&tstop
+  resume
+  alter vgate dc=0
+
+  * every decision of the burst must be high, from the first decision on
+  let window = time gt (tburst + 0.25/32768 + 12u)
+  let least = vecmin(v(amp_ok)*window + 10*(1 - window))
+  let level = vecmax(v(vdd))
+  if least > 0.5*level
+    let high = amplitude
+  else
+    let low = amplitude
+  end
+  let step = step + 1
+end
+
+let threshold_mv = high*rcgain*1000
+print threshold_mv
+.endc
+
+.end

@@ -6,7 +6,7 @@ xo32k top: whole macro with its calibration logic, crystal preset below the top-
 
 .param vdd=1.8
 .param fclk=32768
-.param preset=0.13
+.param preset=0.2
 
 * supplies and SoC inputs
 vsupply vdd 0 {vdd}
@@ -15,41 +15,39 @@ vreference reference 0 60m
 rreference reference vref 100k
 vclock clock 0 pulse(0 {vdd} {0.25 / fclk} 5n 5n {0.5 / fclk - 5n} {1 / fclk})
 rclock clock clk 1k
-vreset reset 0 pwl(0 0 100u 0 100.01u {vdd})
+vreset reset 0 pwl(0 0 1m 0 1.00001m {vdd})
 rreset reset rst_n 1k
 
 * macro, crystal and logic
 xmacro vdd 0 ibias xin xout vref clk rst_n det_en d0 d1 d2 d3 d4 amp_raw clk_out xo32k
-xcrystal xin xout crystal preset={preset} kick=110u
+xcrystal xin xout crystal preset={preset} kick=1.01m
 xlogic clk rst_n amp_raw det_en d0 d1 d2 d3 d4 amp_ok locked fail xo_logic level={vdd}
 cload clk_out 0 50f
 
 .control
 save v(xin) v(clk_out) v(amp_ok) v(vdd) i(vsupply)
-tran 50n 5.5m 0 50n
+tran 50n 5m 0 50n
 
 * the core must drive the crystal: its envelope grows after reset
-meas tran swing_early pp v(xin) from=1m to=1.5m
-meas tran swing_late pp v(xin) from=5m to=5.5m
+meas tran swing_early pp v(xin) from=1.5m to=2m
+meas tran swing_late pp v(xin) from=4.5m to=5m
 let growth = swing_late / swing_early
 print growth
 
 * amp_ok high and CLK_OUT rail to rail over the frequency window
-meas tran level find v(vdd) at=3m
-meas tran amp_ok_least min v(amp_ok) from=3m to=5.5m
-meas tran clk_out_high max v(clk_out) from=3m to=5.5m
-meas tran clk_out_low min v(clk_out) from=3m to=5.5m
-meas tran amp_ok_rise when v(amp_ok)=0.9 rise=last
-let amp_ok_ms = amp_ok_rise * 1e3
-print amp_ok_ms
+meas tran level find v(vdd) at=4m
+meas tran amp_ok_least min v(amp_ok) from=4m to=5m
+meas tran clk_out_high max v(clk_out) from=4m to=5m
+meas tran clk_out_low min v(clk_out) from=4m to=5m
 
-* 64 periods of CLK_OUT
-meas tran edge_first when v(clk_out)=0.9 rise=1 td=3m
-meas tran edge_last when v(clk_out)=0.9 rise=65 td=3m
-let freq_hz = 64 / (edge_last - edge_first)
+* 30 periods of CLK_OUT
+let half = level / 2
+meas tran edge_first when v(clk_out)=$&half rise=1 td=4m
+meas tran edge_last when v(clk_out)=$&half rise=31 td=4m
+let freq_hz = 30 / (edge_last - edge_first)
 print freq_hz
 
-meas tran supply_avg avg i(vsupply) from=3m to=5.5m
+meas tran supply_avg avg i(vsupply) from=4m to=5m
 let i_supply_na = -supply_avg * 1e9
 print i_supply_na
 

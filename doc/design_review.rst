@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by working concrete cases through it: headroom, range, stability and start-up at the worst corner with real loads, the calibration sequences, and the CPU time of the longest runs. Every finding that could be shown was fixed in the plan, and no limit of the specification was eased. A later review of the plan added cases C1 to C3. The table gives each case, its severity, the fix or the reason for none, and the test or run that covers it. A cover marked *pending* has its own row in signoff/pending until that part is built.
+The plan was reviewed before design by working concrete cases through it: headroom, range, stability and start-up at the worst corner with real loads, the calibration sequences, and the CPU time of the longest runs. Every finding that could be shown was fixed in the plan, and no limit of the specification was eased. A later review of the plan added cases C1 to C3, each checked by the shortest run that could show it. The table gives each case, its severity, the fix or the reason for none, and the test or run that covers it. A cover marked *pending* has its own row in signoff/pending until that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -63,10 +63,10 @@ The plan was reviewed before design by working concrete cases through it: headro
      - Three or more series pseudo-resistor pairs in the low-pass. The threshold bench holds each amplitude long enough for the low-pass to settle.
      - Row threshold_sigma.
    * - C1
-     - A reset pulse while the oscillator runs at 190 mV peak releases the crystal's current into C1 and C2 at an arbitrary phase, which can leave the XIN mean far from its bias, collapse the oscillation and stop the clock for seconds.
-     - to be shown
-     - See below.
-     - Bench reset_ringing.
+     - A reset pulse while the oscillator runs at 190 mV peak releases the crystal's current into C1 and C2 at an arbitrary phase, which could leave the XIN mean far from its bias, collapse the oscillation and stop the clock for seconds.
+     - not shown
+     - None. At four release phases at tt, ss_cold and ff_hot the oscillation kept running. The worst phase leaves the XOUT mean near VS, where the PMOS is in triode, and the envelope stalls for some ms before it grows again (doc/records/reset_ringing.md).
+     - Bench reset_ringing, which prints the least growth over the four phases.
    * - C2
      - At ss_cold the XIN mean lags the code steps of the search, because the pseudo-resistor slews only a few mV/s, so the NMOS is too strong near k_s and the search can stop one or two codes high. A code-step run from the previous code's settled state misses it.
      - serious
@@ -77,3 +77,8 @@ The plan was reviewed before design by working concrete cases through it: headro
      - serious
      - The top bench presets the crystal at 130 mV, well below the top-code amplitude, and both decks print their figure only when the XIN swing grows between an early and a late window after reset.
      - Rows main_tt, main and startup.
+
+Changes since the review
+------------------------
+
+Three blocks depart from the reviewed plan, for the reasons given in doc/failures.md. The replica low-pass in amp_det is a unity-gain follower-integrator instead of series pseudo-resistor pairs, so R10's rectification term is replaced by the follower's own offset, which the threshold bench's mismatch run includes. The squarer's input is held by a duty servo instead of a pseudo-resistor around its first stage, and the servo oscillates near 10 kHz when XOUT is quiet. The detector's hold nodes are lifted towards VDD during reset. These changes have not had a review of their own, which is listed in signoff/pending.

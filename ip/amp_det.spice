@@ -83,6 +83,12 @@ xclp5 VDD VLP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 p
 xsw1 XIN RST RSW XIN sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xsw2 RSW RST VLP XIN sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
+* hold precharge
+* lifts both hold nodes above their level while RST_N is low, so that at release the followers pull them
+* down within a few ms instead of charging 18 pF at 0.73 nA for tens of ms; l=4 holds the reset current near 1 uA
+xpredet VDET RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xprerep VREP RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
 * wire loads
 cwire_vdet VDET VSS 30f
 cwire_vrep VREP VSS 30f

@@ -119,3 +119,15 @@ def test_wrdata_columns(tmp_path):
     time, first, second = measure.read_wrdata(record, 2)
     assert list(first) == [0.1, 0.2, 0.3]
     assert list(second) == [0.5, 0.6, 0.7]
+
+
+def test_wrdata_repeated_and_backward_time(tmp_path):
+    repeated = tmp_path / "repeated.txt"
+    repeated.write_text("0 0.1\n1e-6 0.2\n1e-6 0.25\n2e-6 0.3\n")
+    time, value = measure.read_wrdata(repeated, 1)
+    assert list(time) == [0, 1e-6, 2e-6]
+    assert list(value) == [0.1, 0.25, 0.3]
+    backward = tmp_path / "backward.txt"
+    backward.write_text("0 0.1\n2e-6 0.2\n1e-6 0.3\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(backward, 1)

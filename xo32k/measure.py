@@ -23,9 +23,12 @@ def read_wrdata(path, columns):
         raise MeasureError(f"{path} holds {table.shape[1]} columns, not {2 * columns}")
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path} holds values that are not finite")
+    # ngspice can write a breakpoint twice at the same time; the later sample is kept
+    step = np.diff(table[:, 0])
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    table = table[np.append(step > 0, True)]
     time = table[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
     return (time, *(table[:, 2 * index + 1] for index in range(columns)))
 
 

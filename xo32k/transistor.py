@@ -109,6 +109,15 @@ def calibration_point(corner):
     return a_th, predicted, k_s, changes
 
 
+def trip_amplitude(corner):
+    """Worst-phase XIN peak amplitude at which the comparator flags amplitude-OK, by the threshold bench's deck."""
+    lines = (ROOT / "bench" / "threshold.sp").read_text().splitlines()[1:]
+    body = "\n".join(f".include \"{ROOT}/bench/bias.spice\"" if line.strip() == ".include bias.spice" else line
+                     for line in lines if line.strip().lower() != ".end")
+    found = values(run(corner, "trip_amplitude", body))
+    return need(found, "threshold_mv")[0] * 1e-3
+
+
 def locked_current(corner, code, amplitude):
     """Mean supply current of the whole macro at a held code with the detector off, crystal ringing near its amplitude."""
     start, stop = 1.5e-3, 1.5e-3 + 64 * PERIOD

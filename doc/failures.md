@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the macro was designed, with its cause and the fix that was taken.
+Each entry is a failure met while the macro was designed, with its cause and the fix that was taken. Figures in these notes come from exploratory block decks at tt, ss_cold and ff_hot that were not kept, unless a bench is named.
 
 ## Crystal preset dragged the XIN bias
 
@@ -17,3 +17,31 @@ A long-channel gate-to-source-tied pfet_01v8 leaks so little that the pair measu
 ## Reset switch leaked out of XIN
 
 With the bulk of the nfet reset switch on VSS, the simulator's minimum junction conductance from each source and drain to bulk drew picoamperes out of XIN, more than the open pseudo-resistor can return at tt and ss_cold. Each switch device sits in an isolated p-well tied to XIN.
+
+## Replica low-pass of pseudo-resistor pairs
+
+Three series pseudo-resistor pairs with a capacitor on each node could not meet both of their limits. One pair measured 229 GOhm at tt, 1.8 TOhm at ss_cold and 2.0 GOhm at ff_hot, a spread of 900 rather than the hundred that was planned. With 5 fF a node the 32.768 kHz ripple at ff_hot was 3.8 mV against 1 mV, and with 20 fF the settling after a 25 mV step at ss_cold took 646 ms against 125 ms. The low-pass is now a unity-gain follower-integrator: a weak-inversion pfet pair with a 2.5 nA tail and an nfet mirror load drives 14 pF, which gives 0.37 ms at tt, 0.43 mV of ripple and 1.2 ms to settle within 1 mV.
+
+## Detector follower length
+
+Followers of l = 2 and l = 4 um gave only 44 to 51 mV between replica and detector at 110 mV peak, because the slope factor n rises with channel length (1.65 at l = 4 um). The followers are l = 1 um, where n is about 1.35 and the 60 mV crossing falls at 113 mV peak at tt.
+
+## Narrow mirror fractions
+
+Narrow pfet mirrors from the w = 4 um, l = 8 um bias diode carry far more than their W/L suggests (w = 1 um, l = 8 um gave 11.5 nA instead of 3.75 nA, and w = 0.5 um, l = 16 um gave 6.1 nA), because of narrow-width effects. Fractions of the bias current are made by series stacks of whole units.
+
+## Mean follower pulled low by its wells
+
+With the wells of the mean follower's input pair on the tail node, the gate-to-well capacitance coupled the XIN swing into the tail and the low-pass node sat 8.4 mV low. The wells are tied to VDD.
+
+## Squarer self-bias through a pseudo-resistor
+
+A pseudo-resistor from the squarer's input to its first-stage output pulled the long-term duty towards 60%, because at tt and ss it is set by the simulator's minimum conductance and at ff_hot it carries 40 to 235 pA with strong drain-induced barrier lowering. A replica trip point with a reset clamp failed too: the reset freezes the input at whatever phase XOUT has at release, which gave 25 to 28% duty at 100 mV peak for tens of ms. The input is now held by a duty servo, a 1.3 nA charge pump switched by CLK_OUT into the input node behind a 1 pF coupling capacitor, which settles where the duty is 50%. The pump's down limiter is l = 9.5 um against l = 8 um on its diode, because an equal-geometry pump gave 60 to 68% duty. With XOUT quiet the servo loop oscillates near 10 kHz, which is listed as open.
+
+## Detector too slow after reset
+
+The hold nodes VDET and VREP are charged by the 0.73 nA follower bias into 18 pF, so after a power-up they took over 10 ms to reach their level, and the top bench saw no amplitude-OK in its 5.5 ms. Two long pfet switches lift both hold nodes towards VDD while RST_N is low, so that at release the followers pull them down within a few ms.
+
+## Reset released before the core was biased
+
+The top bench first released RST_N 100 us after power-up. C_dec takes about 0.4 ms to charge to VS at the top code, so at release XIN still sat far below its bias. XOUT then rose to VS, the PMOS went into triode, and the envelope did not grow. The decks now hold RST_N low for 1 ms, and the port table gives that as a requirement.

@@ -1,0 +1,80 @@
+# xo32k
+
+xo32k is a 32.768 kHz Pierce crystal oscillator macro on SKY130 for the always-on sleep timer of a low-power SoC. A current-starved CMOS inverter in weak inversion drives an off-chip crystal between XIN and XOUT. Its starved rail (VS) is decoupled by about 170 pF, so the NMOS and PMOS transconductances add and a given gm costs half the current of a single-device Pierce. A 5-bit binary-weighted mirror DAC sets the inverter current in 15 nA steps. After reset the calibration logic starts at the top code and steps down to the lowest code whose amplitude stays above the detector threshold, adds two codes, confirms that code and locks, so the oscillator runs near twice its critical current. The specification's main figure is the supply current after calibration, at most 300 nA.
+
+## Block diagram
+
+```
+              IBIAS (15 nA out)     VREF (60 mV)    CLK (32.768 kHz)   RST_N
+                   |                     |              |   |            |
+  +----------------v-----------------+   |              |   +--> xo_cal (SystemVerilog)
+  | xo_core                          |   |              |        | CODE[4:0]  DET_EN
+  |  dac5: VBP diode, 31 unit sources|<--+--------------+--------+ LOCKED FAIL AMP_OK
+  |        VS decoupled by 170 pF    |   |              |
+  |  pierce_inv: MP (well on VS), MN |   v              v
+  |  pseudores with reset switch     |  amp_det -----> amp_cmp -----> raw AMP_OK --> xo_cal
+  |  C1 = C2 = 22 pF cap_mim_m3_1    |  detector,      reference followers,
+  +----+-------------------------+---+  replica,       dual-pair StrongARM,
+       | XIN                XOUT |      mean follower  SR latch
+       +--- crystal, C0 ---------+                     squarer (XOUT, AC-coupled) --> CLK_OUT
+            1.5 pF stray (off chip)
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.8 V, 1.62 to 1.98 V |
+| VSS | ground | substrate and return |
+| XIN, XOUT | analog | crystal pins |
+| IBIAS | analog input | 15 nA drawn out of the pin by the SoC bias, into a diode-connected pfet_01v8 to VDD |
+| VREF | analog input | 60 mV threshold reference against VSS, gate load only |
+| CLK | input | 32.768 kHz logic clock, full swing |
+| RST_N | input | active-low reset of the calibration, which also closes the bias reset switches; hold it low for at least 1 ms after VDD and IBIAS are up, because VS needs about 0.4 ms to charge |
+| CLK_OUT | output | squared crystal clock, full swing into 50 fF; valid once AMP_OK is high |
+| AMP_OK | output | comparator decision while calibrating, held at 1 after the lock |
+| LOCKED, FAIL | output | calibration done, and no amplitude-OK at the top code after a dwell |
+| CODE[4:0] | output | DAC code, for test |
+
+The analog top level (ip/xo32k.spice) takes CODE[4:0], DET_EN and RST_N as inputs, and the testbenches close the loop through the calibration logic (rtl/xo_cal.sv), which runs in ngspice through d_cosim and Verilator.
+
+## Results
+
+Every figure below is from the schematic with estimated wire loads, printed by `signoff sim signoff/xo32k.toml BENCH --corner CORNER` on the bench named. No block is drawn yet, so no figure comes from an extracted layout, and the envelope model is not built, so no figure comes from the model. Open rows are listed in signoff/pending.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| rneg_top | at least 350 kOhm | 427.7 | 402.8 | 434.2 | rneg |
+| gm_top_70c | at least 6 x gm_crit at 70 C | 8.04 | 6.69 | 9.70 | rneg |
+| bias_resistor | at least 1 GOhm | 182 | 639 | 1.57 | bias_resistor |
+| main_tt | at most 100 ppm | 91.0 | | | top |
+| startup | at most 100 ms | 1.53 | | | startup |
+| duty, 100 mV peak | 40 to 60% | 49.6 | 49.9 | 49.4 | duty |
+| duty, 600 mV peak | 40 to 60% | 50.7 | 50.0 | 49.3 | duty |
+| envelope_grow at k_s + 2 | above 0% | 7.82 | 7.00 | 6.87 | envelope |
+| envelope_decay at k_s + 2 | above 0% | 0.90 | 0.75 | 2.10 | envelope |
+
+The envelope bench found A_th = 112.2, 110.2 and 116.4 mV and k_s = 6, 7 and 5 at tt, ss_cold and ff_hot, with a numerical loss of the uncoupled crystal of at most 0.027% per 400 cycles. The squarer draws 21.1 nA at tt at 100 mV peak (duty bench).
+
+## Use
+
+The project needs ngspice 45 with Verilator for d_cosim, Python 3.11 with the packages in requirements.txt, and `signoff`, the sign-off command installed on the design machine. Only a run whose last line reads SIGNOFF PASS is signed off. Until every row is met, `signoff run` ends with SIGNOFF OPEN, and the open items are those in signoff/pending.
+
+```
+make        # builds the logic for d_cosim and runs the whole macro at tt (bench top)
+make test   # pytest, then signoff run on each configuration in signoff/
+```
+
+`.ci/run` installs the Python packages, prints signoff/pending, runs `make test` and prints the wall time.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| ip | one SPICE subcircuit a block, and the analog top level xo32k.spice |
+| rtl | calibration logic and its d_cosim wrapper |
+| bench | ngspice testbenches, the crystal model and the logic wrapper for d_cosim |
+| xo32k | measurement code and the command benches (envelope, model, startup post-processing) |
+| tests | pytest tests of the measurement code, and planted faults |
+| signoff | the sign-off configuration, the locked limits and the pending list |
+| doc | design review, design failures and recorded runs outside CI |

@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/xo_cal_cosim.so
 RTL := rtl/xo_cal.sv rtl/xo_cal_cosim.sv
 
-.PHONY: all cosim test signoff clean
+.PHONY: all cosim test signoff reset-ringing clean
 
 all: cosim
 	$(SIGNOFF) sim signoff/xo32k.toml top --corner tt
@@ -27,6 +27,10 @@ test: cosim
 
 signoff: cosim
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# recorded outside CI, see doc/records/reset_ringing.md
+reset-ringing:
+	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/xo32k.toml reset_ringing --corner $$corner || exit 1; done
 
 clean:
 	rm -rf build

@@ -54,6 +54,8 @@ Every figure below is from the schematic with estimated wire loads, printed by `
 | envelope_grow at k_s + 2 | above 0% | 7.82 | 7.00 | 6.87 | envelope |
 | envelope_decay at k_s + 2 | above 0% | 0.90 | 0.75 | 2.10 | envelope |
 
+The top bench measures CLK_OUT over 30 periods from 3 ms after reset, while the squarer's input and the XIN and XOUT means still settle. That drift moves the CLK_OUT edges by up to about 100 ppm over such a window, so the figure at tt (91 ppm) is a settling figure. The load-pulled frequency of the crystal with 12.5 pF is 32768.3 Hz, 10 ppm above nominal, which the top bench reads at ff_hot.
+
 The envelope bench found A_th = 112.2, 110.2 and 116.4 mV and k_s = 6, 7 and 5 at tt, ss_cold and ff_hot, with a numerical loss of the uncoupled crystal of at most 0.027% per 400 cycles. The squarer draws 21.1 nA at tt at 100 mV peak (duty bench).
 
 ## Use

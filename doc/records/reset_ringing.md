@@ -1,6 +1,6 @@
 # Reset while the crystal rings
 
-Bench reset_ringing runs xo_core with the crystal preset at 190 mV peak at code 8, pulls RST_N low for 1 ms while the crystal still rings, and releases it at four phases of a cycle with the code at 31, as the calibration logic does after a reset. It prints the ratio of the XIN swing 12 ms after release to the swing just after it. The figures below were printed by `signoff sim signoff/xo32k.toml reset_ringing --corner CORNER` on the schematic.
+Bench reset_ringing runs xo_core with the crystal preset at 190 mV peak at code 8, pulls RST_N low for 1 ms while the crystal still rings, and releases it at four phases of a cycle with the code at 31, as the calibration logic does after a reset. It prints the ratio of the XIN swing 12 ms after release to the swing just after it. The figures below were printed by `make reset-ringing`, which runs `signoff sim signoff/xo32k.toml reset_ringing --corner CORNER` on the schematic at each corner. The bench has no row, so `signoff run` leaves it out.
 
 | Corner | Swing before reset | Growth, worst phase | Growth, other phases | XOUT mean after release |
 |---|---|---|---|---|

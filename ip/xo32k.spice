@@ -1,7 +1,4 @@
-* xo32k analog top level
-* Included by the decks and never listed as a signoff cell, so that the drawn
-* core's layout stays visible. The calibration logic closes the loop from
-* AMP_RAW to D0..D4 and DET_EN in the testbench.
+* calibration logic closes AMP_RAW to D0..D4 and DET_EN outside this netlist
 .subckt xo32k VDD VSS IBIAS XIN XOUT VREF CLK RST_N DET_EN D0 D1 D2 D3 D4 AMP_RAW CLK_OUT
 xcore VDD VSS IBIAS XIN XOUT VBP RST_N D0 D1 D2 D3 D4 xo_core
 xdetector VDD VSS VBP XIN RST_N DET_EN VDET VREP amp_det

@@ -65,7 +65,7 @@ The plan was reviewed before design by working concrete cases through it: headro
    * - C1
      - A reset pulse while the oscillator runs at 190 mV peak releases the crystal's current into C1 and C2 at an arbitrary phase, which could leave the XIN mean far from its bias, collapse the oscillation and stop the clock for seconds.
      - not shown
-     - None. At four release phases at tt, ss_cold and ff_hot the oscillation kept running. The worst phase leaves the XOUT mean near VS, where the PMOS is in triode, and the envelope stalls for some ms before it grows again (doc/records/reset_ringing.md).
+     - None. At four release phases at tt, ss_cold and ff_hot the oscillation kept running. The worst phase leaves the XOUT mean near VS, where the PMOS is in triode, and the envelope stalls for some ms before it grows again, as recorded in Reset while the crystal rings.
      - Bench reset_ringing, which prints the least growth over the four phases.
    * - C2
      - At ss_cold the XIN mean lags the code steps of the search, because the pseudo-resistor slews only a few mV/s, so the NMOS is too strong near k_s and the search can stop one or two codes high. A code-step run from the previous code's settled state misses it.
@@ -75,10 +75,10 @@ The plan was reviewed before design by working concrete cases through it: headro
    * - C3
      - With a dead core the crystal alone stays above the amplitude threshold for tens of ms from a preset near the threshold, and for hundreds of ms from a preset near the top-code amplitude, so rows main and startup could pass with no drive.
      - serious
-     - The top bench presets the crystal at 130 mV, well below the top-code amplitude, and both decks print their figure only when the XIN swing grows between an early and a late window after reset.
+     - The top bench presets the crystal at 200 mV peak, well below the top-code amplitude, the startup bench at 150 mV, and both decks print their figure only when the XIN swing grows between an early and a late window after reset.
      - Rows main_tt, main and startup.
 
 Changes since the review
 ------------------------
 
-Three blocks depart from the reviewed plan, for the reasons given in doc/failures.md. The replica low-pass in amp_det is a unity-gain follower-integrator instead of series pseudo-resistor pairs, so R10's rectification term is replaced by the follower's own offset, which the threshold bench's mismatch run includes. The squarer's input is held by a duty servo instead of a pseudo-resistor around its first stage, and the servo oscillates near 10 kHz when XOUT is quiet. The detector's hold nodes are lifted towards VDD during reset. These changes have not had a review of their own, which is listed in signoff/pending.
+Three blocks depart from the reviewed plan, for the reasons given in Design failures. The replica low-pass in amp_det is a unity-gain follower-integrator instead of series pseudo-resistor pairs, so R10's rectification term is replaced by the follower's own offset, which the threshold bench's mismatch run includes. The squarer's input is held by a duty servo instead of a pseudo-resistor around its first stage, and the servo oscillates near 10 kHz when XOUT is quiet. The detector's hold nodes are lifted towards VDD during reset. These changes have not had a review of their own, which is listed in signoff/pending.

@@ -61,6 +61,10 @@ xbn1 VBN VBN BN1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd
 xbn2 BN1 VBN BN2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbn3 BN2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xboff VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* the stack's inner nodes are held too: left floating with every device off, they drifted
+* away from VSS in ngspice at ff_hot and cut the time step by a hundred
+xbkeep1 BN1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xbkeep2 BN2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * tails
 * long stacks near moderate inversion, because the ratio of the two tails scales the 60 mV threshold

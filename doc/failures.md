@@ -45,3 +45,7 @@ The hold nodes VDET and VREP are charged by the 0.73 nA follower bias into 18 pF
 ## Reset released before the core was biased
 
 The top bench first released RST_N 100 us after power-up. C_dec takes about 0.4 ms to charge to VS at the top code, so at release XIN still sat far below its bias. XOUT then rose to VS, the PMOS went into triode, and the envelope did not grow. The decks now hold RST_N low for 1 ms, and the port table gives that as a requirement.
+
+## Floating nodes in the disabled comparator bias
+
+With DET_EN low the comparator's tail bias is pulled to VSS, which turns off every device of its three-high diode stack, and the two inner nodes were left floating. At ff_hot ngspice let one of them run away from VSS, growing about twofold every 100 us, and the time step fell until the locked-current run of the model bench, 3.5 ms long, did not finish in over 25 minutes where it takes half a minute at tt. Two nfets now hold the inner nodes at VSS while DET_EN is low, and the same run takes 33 s.

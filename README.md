@@ -40,23 +40,37 @@ The analog top level (ip/xo32k.spice) takes CODE[4:0], DET_EN and RST_N as input
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, printed by `signoff sim signoff/xo32k.toml BENCH --corner CORNER` on the bench named. No block is drawn yet, so no figure comes from an extracted layout, and the envelope model is not built, so no figure comes from the model. Open rows are listed in signoff/pending.
+Every figure below was printed by `signoff run signoff/xo32k.toml` in the `.ci/run` of commit a5f01e3 on a clean clone (wall time 587 s). All come from the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the envelope model is not built, so no figure comes from the model. The run ends SIGNOFF OPEN, and its open rows are listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | rneg_top | at least 350 kOhm | 427.7 | 402.8 | 434.2 | rneg |
 | gm_top_70c | at least 6 x gm_crit at 70 C | 8.04 | 6.69 | 9.70 | rneg |
 | bias_resistor | at least 1 GOhm | 182 | 639 | 1.57 | bias_resistor |
-| main_tt | at most 100 ppm | 91.0 | | | top |
-| startup | at most 100 ms | 1.53 | | | startup |
+| main_tt, main | at most 100 ppm | 89.9 | 68.4 | 9.1 | top |
+| startup | at most 100 ms | 1.53 | 1.81 | 1.72 | startup |
 | duty, 100 mV peak | 40 to 60% | 49.6 | 49.9 | 49.4 | duty |
 | duty, 600 mV peak | 40 to 60% | 50.7 | 50.0 | 49.3 | duty |
+| threshold_sigma, 30 samples | at most 8 mV | 4.03 | | | threshold |
 | envelope_grow at k_s + 2 | above 0% | 7.82 | 7.00 | 6.87 | envelope |
 | envelope_decay at k_s + 2 | above 0% | 0.90 | 0.75 | 2.10 | envelope |
+| i_locked at k_s + 2 | at most 300 nA | 155.3 | | | model |
+| calibration_lock, model_agreement | | open | open | open | model |
+| logic_bench, flow_route, flow_slack | | open | | | |
 
-The top bench measures CLK_OUT over 30 periods from 3 ms after reset, while the squarer's input and the XIN and XOUT means still settle. That drift moves the CLK_OUT edges by up to about 100 ppm over such a window, so the figure at tt (91 ppm) is a settling figure. The load-pulled frequency of the crystal with 12.5 pF is 32768.3 Hz, 10 ppm above nominal, which the top bench reads at ff_hot.
+The top bench measures CLK_OUT over 30 periods from 3 ms after reset, while the squarer's input and the XIN and XOUT means still settle. That drift moves the CLK_OUT edges by up to about 100 ppm over such a window, so the figure at tt is a settling figure. The load-pulled frequency of the crystal with 12.5 pF is 32768.3 Hz, 10 ppm above nominal, which the top bench reads at ff_hot.
 
-The envelope bench found A_th = 112.2, 110.2 and 116.4 mV and k_s = 6, 7 and 5 at tt, ss_cold and ff_hot, with a numerical loss of the uncoupled crystal of at most 0.027% per 400 cycles. The squarer draws 21.1 nA at tt at 100 mV peak (duty bench).
+The model bench, in its transistor part, found the figures below in the same run. i_locked is the whole macro's supply current with the code held at k_s + 2 and DET_EN low. It misses the stretch goal of 150 nA at tt.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| A_th, mV peak | 111.9 | 109.8 | 115.9 |
+| trip amplitude, mV peak | 110.5 | 108.0 | 115.5 |
+| k_s (predicted) | 6 (6) | 7 (6) | 5 (6) |
+| locked code k_s + 2 | 8 | 9 | 7 |
+| supply current at that code, nA | 155.3 | 167.2 | 144.9 |
+
+In the same run the envelope bench printed a numerical loss of the uncoupled crystal of at most 0.027% per 400 cycles, and the duty bench printed 21.1 nA for the squarer at tt at 100 mV peak.
 
 ## Use
 

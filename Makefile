@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/xo_cal_cosim.so
 RTL := rtl/xo_cal.sv rtl/xo_cal_cosim.sv
 
-.PHONY: all cosim test signoff reset-ringing clean
+.PHONY: all cosim test signoff layout reset-ringing crossings threshold-300 settle-long mean-lag clean
 
 all: cosim
 	$(SIGNOFF) sim signoff/xo32k.toml top --corner tt
@@ -25,12 +25,36 @@ test: cosim
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
-signoff: cosim
+signoff: cosim layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+layout:
+	mkdir -p build/layout
+	$(PYTHON) layout/xo_core.py build/layout/xo_core.gds
 
 # recorded outside CI, see doc/records/reset_ringing.md
 reset-ringing:
 	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/xo32k.toml reset_ringing --corner $$corner || exit 1; done
+
+# crossed corners, each block's shortest bench, see doc/records/crossings.md
+CROSSINGS := ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
+CROSSING_BENCHES := rneg bias_resistor stability threshold duty top
+crossings: cosim layout
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim bench/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner.$$bench || exit 1; \
+	done; done
+
+# see doc/records/threshold_300.md
+threshold-300:
+	$(SIGNOFF) sim signoff/xo32k.toml threshold --corner tt --samples 300 --out build/threshold_300
+
+# see doc/records/settle_long.md
+settle-long: layout
+	$(SIGNOFF) sim signoff/xo32k.toml settle_long --corner tt --out build/settle_long
+
+# see doc/records/mean_lag.md
+mean-lag: layout
+	$(SIGNOFF) sim signoff/xo32k.toml mean_lag --corner ss_cold --at reset_code=31,8 --out build/mean_lag
 
 clean:
 	rm -rf build

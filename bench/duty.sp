@@ -5,26 +5,28 @@ duty: squarer into 50 fF, driven at 100 mV and 600 mV peak through a 22 pF node
 .param fx=32768
 .param vmean=0.47
 
-* shared bias and reset
+* shared bias, reset and enable
 vdd_bias vdd_bias 0 {vdd}
 xbias vdd_bias 0 vbp bias_ref
 vreset reset 0 pwl(0 0 100u 0 100.1u {vdd})
 rreset reset rst_n 1k
+venable enable 0 pwl(0 0 200u 0 200.002u {vdd})
+renable enable clk_en 2k
 
 * 100 mV drive
 vdd_lo vdd_lo 0 {vdd}
 vdrive_lo drive_lo 0 sin({vmean} 0.1 {fx})
-rdrive_lo drive_lo xout_lo 10k
-cxout_lo xout_lo 0 22p
-xlo vdd_lo 0 vbp rst_n xout_lo clk_lo squarer
+rdrive_lo drive_lo xin_lo 10k
+cxin_lo xin_lo 0 22p
+xlo vdd_lo 0 vbp rst_n xin_lo clk_en clk_lo squarer
 cload_lo clk_lo 0 50f
 
 * 600 mV drive
 vdd_hi vdd_hi 0 {vdd}
 vdrive_hi drive_hi 0 sin({vmean} 0.6 {fx})
-rdrive_hi drive_hi xout_hi 10k
-cxout_hi xout_hi 0 22p
-xhi vdd_hi 0 vbp rst_n xout_hi clk_hi squarer
+rdrive_hi drive_hi xin_hi 10k
+cxin_hi xin_hi 0 22p
+xhi vdd_hi 0 vbp rst_n xin_hi clk_en clk_hi squarer
 cload_hi clk_hi 0 50f
 
 .control

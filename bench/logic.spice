@@ -1,10 +1,11 @@
 * calibration logic, compiled by Verilator, in d_cosim
 * The bridge outputs drive through 2 kOhm, about a small standard cell.
-.subckt xo_logic clk rst_n amp_raw det_en d0 d1 d2 d3 d4 amp_ok locked fail level=1.8
+.subckt xo_logic clk rst_n amp_raw det_en d0 d1 d2 d3 d4 amp_ok locked fail clk_en level=1.8
 abridge_in [amp_raw rst_n clk] [amp_raw_d rst_n_d clk_d] logic_in
-acalibration [amp_raw_d rst_n_d clk_d] [amp_ok_d fail_d locked_d det_en_d d4_d d3_d d2_d d1_d d0_d] xo_cal
-abridge_out [amp_ok_d fail_d locked_d det_en_d d4_d d3_d d2_d d1_d d0_d]
-+ [amp_ok_a fail_a locked_a det_en_a d4_a d3_a d2_a d1_a d0_a] logic_out
+acalibration [amp_raw_d rst_n_d clk_d] [clk_en_d amp_ok_d fail_d locked_d det_en_d d4_d d3_d d2_d d1_d d0_d] xo_cal
+abridge_out [clk_en_d amp_ok_d fail_d locked_d det_en_d d4_d d3_d d2_d d1_d d0_d]
++ [clk_en_a amp_ok_a fail_a locked_a det_en_a d4_a d3_a d2_a d1_a d0_a] logic_out
+rclk_en clk_en_a clk_en 2k
 ramp_ok amp_ok_a amp_ok 2k
 rfail fail_a fail 2k
 rlocked locked_a locked 2k

@@ -19,9 +19,9 @@ vreset reset 0 pwl(0 0 1m 0 1.00001m {vdd})
 rreset reset rst_n 1k
 
 * macro, crystal and logic
-xmacro vdd 0 ibias xin xout vref clk rst_n det_en d0 d1 d2 d3 d4 amp_raw clk_out xo32k
+xmacro vdd 0 ibias xin xout vref clk rst_n det_en clk_en d0 d1 d2 d3 d4 amp_raw clk_out xo32k
 xcrystal xin xout crystal preset=0.15 kick=1.01m
-xlogic clk rst_n amp_raw det_en d0 d1 d2 d3 d4 amp_ok locked fail xo_logic level={vdd}
+xlogic clk rst_n amp_raw det_en d0 d1 d2 d3 d4 amp_ok locked fail clk_en xo_logic level={vdd}
 cload clk_out 0 50f
 
 .control

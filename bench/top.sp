@@ -19,9 +19,9 @@ vreset reset 0 pwl(0 0 1m 0 1.00001m {vdd})
 rreset reset rst_n 1k
 
 * macro, crystal and logic
-xmacro vdd 0 ibias xin xout vref clk rst_n det_en d0 d1 d2 d3 d4 amp_raw clk_out xo32k
+xmacro vdd 0 ibias xin xout vref clk rst_n det_en clk_en d0 d1 d2 d3 d4 amp_raw clk_out xo32k
 xcrystal xin xout crystal preset={preset} kick=1.01m
-xlogic clk rst_n amp_raw det_en d0 d1 d2 d3 d4 amp_ok locked fail xo_logic level={vdd}
+xlogic clk rst_n amp_raw det_en d0 d1 d2 d3 d4 amp_ok locked fail clk_en xo_logic level={vdd}
 cload clk_out 0 50f
 
 .control
@@ -46,6 +46,17 @@ meas tran edge_first when v(clk_out)=$&half rise=1 td=4m
 meas tran edge_last when v(clk_out)=$&half rise=31 td=4m
 let freq_hz = 30 / (edge_last - edge_first)
 print freq_hz
+
+* xin over the same window, from the midpoints of a rising and the next falling crossing of its mean,
+* which cancel the slow drift of the xin mean
+meas tran xin_mean avg v(xin) from=4m to=5m
+meas tran xin_rise_first when v(xin)=$&xin_mean rise=1 td=4m
+meas tran xin_fall_first when v(xin)=$&xin_mean fall=1 td=xin_rise_first
+meas tran xin_rise_last when v(xin)=$&xin_mean rise=31 td=4m
+meas tran xin_fall_last when v(xin)=$&xin_mean fall=1 td=xin_rise_last
+let xin_freq_hz = 60 / (xin_rise_last + xin_fall_last - xin_rise_first - xin_fall_first)
+let xin_error_ppm = (xin_freq_hz - 32768) / 32768 * 1e6
+print xin_freq_hz xin_error_ppm
 
 meas tran supply_avg avg i(vsupply) from=4m to=5m
 let i_supply_na = -supply_avg * 1e9

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by working concrete cases through it: headroom, range, stability and start-up at the worst corner with real loads, the calibration sequences, and the CPU time of the longest runs. Every finding that could be shown was fixed in the plan, and no limit of the specification was eased. A later review of the plan added cases C1 to C3, each checked by the shortest run that could show it. The table gives each case, its severity, the fix or the reason for none, and the test or run that covers it. A cover marked *pending* has its own row in signoff/pending until that part is built.
+The plan was reviewed before design by working concrete cases through it: headroom, range, stability and start-up at the worst corner with real loads, the calibration sequences, and the CPU time of the longest runs. Every finding that could be shown was fixed in the plan, and no limit of the specification was eased. A later review of the plan added cases C1 to C3, each checked by the shortest run that could show it. The review of the first cut added R11 to R16, and its runs found C4 and C5. The table gives each case, its severity, the fix or the reason for none, and the test or run that covers it. A cover marked *pending* has its own row in signoff/pending until that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -70,15 +70,55 @@ The plan was reviewed before design by working concrete cases through it: headro
    * - C2
      - At ss_cold the XIN mean lags the code steps of the search, because the pseudo-resistor slews only a few mV/s, so the NMOS is too strong near k_s and the search can stop one or two codes high. A code-step run from the previous code's settled state misses it.
      - serious
-     - The recorded code-step runs start from the reset bias, and the envelope model keeps its slow states whatever those runs show.
-     - Row calibration_lock and the recorded code-step runs (*pending*).
+     - The recorded code-step runs start from the reset bias, and the envelope model keeps its slow states whatever those runs show. A dwell at code k_s + 1 from the code-31 reset bias at ss_cold ended 0.1 mV from the settled case, because a step down is followed within about 15 ms through the reset switch's well diode (R13). Steps up were not run.
+     - XIN mean lag after a code step (`make mean-lag`). Row calibration_lock and the code-step runs against the model (*pending*).
    * - C3
      - With a dead core the crystal alone stays above the amplitude threshold for tens of ms from a preset near the threshold, and for hundreds of ms from a preset near the top-code amplitude, so rows main and startup could pass with no drive.
      - serious
      - The top bench presets the crystal at 200 mV peak, well below the top-code amplitude, the startup bench at 150 mV, and both decks print their figure only when the XIN swing grows between an early and a late window after reset.
      - Rows main_tt, main and startup.
+   * - R11
+     - With the crystal removed, CLK_OUT toggles near 8.6 kHz after reset at tt, from the squarer's duty servo, and keeps running when FAIL is set, so an SoC would count a clock that does not exist.
+     - serious
+     - The calibration logic gives CLK_EN, low in reset, set at the first synchronised amplitude-OK and cleared while FAIL is set. The squarer retimes it through a master-slave latch pair clocked by its own stages and gates the output stage, so CLK_OUT is held low until the crystal runs and starts and stops with whole pulses.
+     - Row clk_hold on bench clk_hold, crystal open, at most 0 edges at every corner.
+   * - R12
+     - The main figure is the squarer's settling. XIN is within a few ppm of the crystal while CLK_OUT reads 46 to 92 ppm high, because the squarer's delay moves with the amplitude and with the XOUT mean.
+     - serious
+     - The squarer is coupled from XIN through 75 fF, whose phase is the motional current's and whose mean moves less. Its first stage has an unstarved nfet, so the edge that sets the clock hardly moves with amplitude, and the crystal preset no longer shifts the pin means (C4). The top bench prints XIN's own frequency over the same window from mid-points of its mean crossings.
+     - Rows main_tt and main, with xin_error_ppm printed beside them.
+   * - R13
+     - The pseudo-resistor pair is minimum length, where the specification asks for long-channel devices.
+     - moderate
+     - The pair is w = 1 um, l = 1 um. Its channel then leaks only femtoamperes, and the junctions and the open reset switch set 86 GOhm at ff_hot. The XIN-mean lag of case C2 was run at ss_cold from the code-31 reset bias, stepped to code 8 (k_s + 1) at A_th for one dwell. The XIN mean follows a step down within about 15 ms through the diode that the switch's p-well on XIN forms with XOUT, and the dwell ended at 140.8 mV peak against 140.9 mV from the settled bias, so no bias-assist path was added.
+     - Row bias_resistor. Recorded in XIN mean lag after a code step (`make mean-lag`).
+   * - R14
+     - The mean follower in amp_det is a feedback amplifier with no stability figure.
+     - moderate
+     - None needed. The loop, broken at the follower's feedback gate by AC analysis, crosses unity near 400 Hz with 86.6 to 87.3 degrees of margin at every corner and crossing, because the mirror pole lies near 14 kHz.
+     - Row follower_stability on bench stability.
+   * - R15
+     - The minimum-length pair falls under 1 GOhm for a device about 18.5 mV low, about one mismatch sample in four at ff_hot.
+     - serious
+     - The long-channel pair of R13. Its 30 mismatch samples at ff_hot lie between 86.36 and 86.44 GOhm, where the short pair spread from 0.87 to 2.33 GOhm.
+     - Row bias_resistor_mismatch (30 fixed-seed samples at ff_hot).
+   * - R16
+     - The threshold bench drives XIN's mean at 0.45 V, where the mean follower's mirror was trimmed, while the macro's XIN mean at the trip amplitude is 0.30 to 0.41 V, which leaves about 0.7 mV of follower offset that the bench never sees.
+     - moderate
+     - The threshold deck takes the XIN mean from a core at code 7 in the same deck, lowered by n UT ln I0(A / n UT) at 110 mV (0.362 V at tt, 0.408 V at ss_cold, 0.299 V at ff_hot). The mirror devices are equal, because the mirror's diode side is an nfet gate voltage that tracks the XIN mean within about 20 mV at every corner, and the follower's offset is under 0.3 mV over that range.
+     - Row threshold_sigma.
+   * - C4
+     - The crystal preset charges the motional capacitor with no charge on the pins, so the oscillation centres on a pin offset as large as the amplitude. Every preset run then starts with a jump of the XIN mean by the preset amplitude (109.8 mV at a 110 mV preset on passive loads), which the pseudo-resistor takes seconds to remove.
+     - serious
+     - The crystal model takes the same charge across the pins in the same microsecond, which leaves 0.06 mV on passive loads.
+     - Every bench that presets the crystal (top, startup, envelope, model, mean_lag, settle_long, reset_ringing).
+   * - C5
+     - At the locked code the XOUT mean is held only by the balance of two saturated device currents, because the pseudo-resistor pair (610 GOhm at tt) ties it to the XIN mean with a time constant of about 13 s. In a two-second run at code 8 at tt the XOUT mean climbed from 0.21 V to 0.66 V, then jumped to VS near 1 s, and the oscillation decayed to under 1 mV.
+     - serious
+     - None yet. A bias element or servo that holds the XOUT mean within tens of ms at every corner is needed.
+     - Bench settle_long, recorded in Long run at the locked code (*pending*).
 
 Changes since the review
 ------------------------
 
-Three blocks depart from the reviewed plan, for the reasons given in Design failures. The replica low-pass in amp_det is a unity-gain follower-integrator instead of series pseudo-resistor pairs, so R10's rectification term is replaced by the follower's own offset, which the threshold bench's mismatch run includes. The squarer's input is held by a duty servo instead of a pseudo-resistor around its first stage, and the servo oscillates near 10 kHz when XOUT is quiet. The detector's hold nodes are lifted towards VDD during reset. These changes have not had a review of their own, which is listed in signoff/pending.
+Three blocks depart from the reviewed plan, for the reasons given in Design failures. The replica low-pass in amp_det is a unity-gain follower-integrator instead of series pseudo-resistor pairs, so R10's rectification term is replaced by the follower's own offset, which the threshold bench's mismatch run includes, and its stability is row follower_stability (R14). The squarer's input is held by a duty servo instead of a pseudo-resistor around its first stage, and the servo oscillates near 8.6 kHz when XIN is quiet (R11). The detector's hold nodes are lifted towards VDD during reset. These changes were reviewed together with the first cut, which gave cases R11 to R16.

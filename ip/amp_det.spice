@@ -1,3 +1,5 @@
+.include mean_follower.spice
+
 .subckt amp_det VDD VSS VBP XIN RST_N DET_EN VDET VREP
 
 * enable and reset inverters
@@ -54,29 +56,10 @@ xcrep4 VSS VREP VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58
 xcrep5 VSS VREP VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xcrep6 VSS VREP VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
-* mean follower bias
-* about 2.5 nA, so that the tail keeps up with the xin swing
-xtailen TAILS ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xtailb1 TAILB1 VBP TAILS VDD sky130_fd_pr__pfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xtailb2 TAIL VBP TAILB1 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
-
 * mean follower
 * unity-gain follower-integrator in place of pseudo-resistors, whose 900x spread from ss_cold to ff_hot
 * leaves no capacitor that both filters 32 kHz at ff_hot and settles within a dwell at ss_cold
-* wells on vdd, because wells on tail put the gate-bulk capacitance between xin and tail and pull vlp low
-xina MIR XIN TAIL VDD sky130_fd_pr__pfet_01v8 w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
-xinb VLP VLP TAIL VDD sky130_fd_pr__pfet_01v8 w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
-xmira MIR MIR VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
-* 2.3% narrower to cancel the drain-voltage difference of mir (0.32 V) and vlp (0.45 V)
-xmirb VLP MIR VSS VSS sky130_fd_pr__nfet_01v8 w=9.77 l=20 as=2.8333 ad=2.8333 ps=20.12 pd=20.12
-
-* mean capacitor
-* 5 x 2.8 pF in inversion to vdd, 0.37 ms with the pair gm
-xclp1 VDD VLP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xclp2 VDD VLP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xclp3 VDD VLP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xclp4 VDD VLP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xclp5 VDD VLP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xmean VDD VSS VBP ENB XIN VLP VLP mean_follower
 
 * reset switch
 * nfet only, pwell tied to xin as in pseudores
@@ -93,7 +76,5 @@ xprerep VREP RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.121
 cwire_vdet VDET VSS 30f
 cwire_vrep VREP VSS 30f
 cwire_vlp VLP VSS 30f
-cwire_tail TAIL VSS 10f
-cwire_mir MIR VSS 20f
 
 .ends amp_det

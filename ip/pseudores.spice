@@ -1,9 +1,10 @@
 .subckt pseudores A B RST_N VDD VSS
 
 * back-to-back pair
-* near-minimum length on purpose: a long pfet_01v8 with vgs = 0 leaks too little, and the pair then sits at hundreds of GOhm
-xma MID A A A sky130_fd_pr__pfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmb MID B B B sky130_fd_pr__pfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* at l = 1 um and vgs = 0 the channel leaks only fA, so the drain junctions and the open switch set the
+* conductance (about 86 GOhm at ff_hot) and channel mismatch does not move it
+xma MID A A A sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmb MID B B B sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * reset inverter
 xinvn RST RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -13,6 +14,8 @@ xinvp RST RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218
 * nfet only, since at XIN levels the pfet half of a transmission gate never turns on
 * each device sits in its own isolated pwell tied to A, because every source and drain has 1 TOhm (gbmin) to its bulk,
 * and with the bulk on VSS that pulls pA out of XIN, more than the pair can return at tt and ss
+* the pwell on A is also a diode to B: with B 0.35 V below A the open switch carries 2 pA at ss_cold and
+* 0.7 nA at ff_hot, so after a code step down it pulls the XIN mean down within ms, while a step up waits on the pair
 xsw1 A RST T A sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xsw2 T RST B A sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 

@@ -48,10 +48,4 @@ xc2_14 XOUT VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 xc2_15 XOUT VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 xc2_16 XOUT VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
-* wire loads
-cwire_xin XIN VSS 100f
-cwire_xout XOUT VSS 100f
-cwire_vs VS VSS 30f
-cwire_vbp VBP VSS 50f
-
 .ends xo_core

@@ -11,7 +11,8 @@ module xo_cal #(
     output logic       det_en,
     output logic       locked,
     output logic       fail,
-    output logic       amp_ok_out
+    output logic       amp_ok_out,
+    output logic       clk_en
 );
 
     localparam int COUNT_BITS = $clog2(DWELL);
@@ -114,5 +115,12 @@ module xo_cal #(
     end
 
     assign amp_ok_out = locked || amp_ok_sync;
+
+    // CLK_OUT is released by the first amplitude-OK after reset and held again while FAIL is set
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) clk_en <= 1'b0;
+        else if (fail) clk_en <= 1'b0;
+        else if (amp_ok_sync) clk_en <= 1'b1;
+    end
 
 endmodule

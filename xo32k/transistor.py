@@ -120,13 +120,14 @@ def trip_amplitude(corner):
 
 def locked_current(corner, code, amplitude):
     """Mean supply current of the whole macro at a held code with the detector off, crystal ringing near its amplitude."""
-    start, stop = 1.5e-3, 1.5e-3 + 64 * PERIOD
+    start, stop = 2.3e-3, 2.3e-3 + 64 * PERIOD
     body = "\n".join([
         f".include \"{ROOT}/ip/xo32k.spice\"", f".include \"{ROOT}/bench/crystal.spice\"",
         "vsupply vdd 0 {vdd}", "ibias ibias 0 15n", "vreference vref 0 60m", "vclock clk 0 0",
-        "vreset reset 0 pwl(0 0 200u 0 200.1u {vdd})", "rreset reset rst_n 1k", "vdet_en det_en 0 0", code_sources(code),
-        "xmacro vdd 0 ibias xin xout vref clk rst_n det_en d0 d1 d2 d3 d4 amp_raw clk_out xo32k",
-        f"xcrystal xin xout crystal preset={amplitude} kick=210u", "cload clk_out 0 50f",
+        "vreset reset 0 pwl(0 0 1m 0 1.0001m {vdd})", "rreset reset rst_n 1k", "vdet_en det_en 0 0",
+        "vclk_en clk_en 0 {vdd}", code_sources(code),
+        "xmacro vdd 0 ibias xin xout vref clk rst_n det_en clk_en d0 d1 d2 d3 d4 amp_raw clk_out xo32k",
+        f"xcrystal xin xout crystal preset={amplitude} kick=1.01m", "cload clk_out 0 50f",
         ".control", "save i(vsupply) v(clk_out)", f"tran {PERIOD / 100:.6g} {stop:.6g} 0 {PERIOD / 100:.6g}",
         f"meas tran supply avg i(vsupply) from={start:.6g} to={stop:.6g}",
         f"meas tran clock_high max v(clk_out) from={start:.6g} to={stop:.6g}",

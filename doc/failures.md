@@ -12,7 +12,11 @@ In d_cosim, a reset that is low from the first time point gave the Verilator mod
 
 ## Pseudo-resistor far above its range
 
-A long-channel gate-to-source-tied pfet_01v8 leaks so little that the pair measured hundreds of GOhm at ff_hot, and the XIN mean could not follow a code step within a dwell. The pair uses minimum-length devices (w = 1 um, l = 0.18 um), which gives 1.57 GOhm at ff_hot, at the bottom of the intended 1 to 2 GOhm.
+A long-channel gate-to-source-tied pfet_01v8 leaks so little that the pair measured hundreds of GOhm at ff_hot, and the XIN mean could not follow a code step within a dwell. The first cut therefore used minimum-length devices (w = 1 um, l = 0.18 um), which gave 1.57 GOhm at ff_hot, at the bottom of the intended 1 to 2 GOhm. That pair failed under mismatch (next entry).
+
+## Short pseudo-resistor pair failed under mismatch
+
+The minimum-length pair leaks through the short channel's threshold roll-off, so its current follows every millivolt of threshold mismatch, and 30 mismatch samples at ff_hot spread from 0.87 to 2.33 GOhm. The pair is now w = 1 um, l = 1 um. At that length the channel leaks only femtoamperes, and the drain junctions and the open reset switch set the conductance at 86.4 GOhm at ff_hot, with samples from 86.36 to 86.44 GOhm. A wider pair lowers it only through junction area (11.7 GOhm at w = 100 um, 3.0 GOhm at w = 400 um), while tt and ss_cold stay at the simulator's minimum junction conductance near 610 and 660 GOhm at every width. The XIN mean still follows a step down within milliseconds, through the diode that the switch's p-well on XIN forms with XOUT (recorded in XIN mean lag after a code step).
 
 ## Reset switch leaked out of XIN
 
@@ -49,3 +53,31 @@ The top bench first released RST_N 100 us after power-up. C_dec takes about 0.4 
 ## Floating nodes in the disabled comparator bias
 
 With DET_EN low the comparator's tail bias is pulled to VSS, which turns off every device of its three-high diode stack, and the two inner nodes were left floating. At ff_hot ngspice let one of them run away from VSS, growing about twofold every 100 us, and the time step fell until the locked-current run of the model bench, 3.5 ms long, did not finish in over 25 minutes where it takes half a minute at tt. Two nfets now hold the inner nodes at VSS while DET_EN is low, and the same run takes 33 s.
+
+## Crystal preset lifted the XIN mean
+
+The 1 us preset pulse across Cm leaves the motional capacitor charged with no charge on the pins, so the oscillation centres on a pin offset as large as its amplitude. On passive 22 pF loads the XIN mean rose by 109.8 mV at a 110 mV preset and XOUT fell by as much, and every preset run began with a bias transient of that size. The crystal model now takes the same charge across the pins in the same microsecond, which leaves 0.06 mV.
+
+## Magic counted the MIM coupling twice
+
+A full metal4 sheet over each MIM field was read by Magic's extraction as metal4-to-metal3 coupling on top of the MIM device, so XIN and XOUT each gained 1.0 pF of wiring to VSS. The top plates are joined by metal4 strips over the via3 rows only, which gives 0.29 pF a side.
+
+## Layout rule slips in the first drawing
+
+The first drawing of xo_core failed DRC in three places. A DAC row pitch of 5.3 um put an n-tap 0.20 um from the row below (difftap.3), so the pitch is 5.4 um. The deep n-well spacing was measured from the wrong edge of the XOUT well (nwell.7). The reset switch's gates stopped 0.04 um short of their poly bar (poly.2).
+
+## Mean follower trimmed for the wrong input level
+
+The mean follower's output mirror device was 2.3% narrower to cancel the drain-voltage difference of its two sides with XIN at 0.45 V, the level that the threshold bench drove. In the macro the XIN mean at the trip amplitude is 0.36 V at tt, 0.41 V at ss_cold and 0.30 V at ff_hot, where the trim left about 0.7 mV of offset at every corner. The mirror's diode side sits at an nfet gate voltage close to the Pierce nfet's, 0.34, 0.40 and 0.28 V, so it tracks the XIN mean over the corners. The mirror devices are now equal, which leaves under 0.3 mV, and the input pair is l = 2 um for loop gain. The threshold bench drives XIN at the core's own mean at each corner.
+
+## Count of CLK_OUT edges lost to a redirect
+
+The first clk_hold deck compared vectors with `>` inside `let`, which ngspice's control language reads as an output redirect, so it wrote files named after the operands and printed a fraction of an edge. The comparisons use `gt`.
+
+## Oscillation lost at the locked code after one second
+
+In a two-second run of the extracted core at code 8 at tt, the XOUT mean climbed from 0.21 V to 0.66 V over the first second and then jumped to VS, which left the PMOS in triode and let the oscillation decay (Long run at the locked code). The pseudo-resistor pair conducts so little at tt that it does not hold the XOUT mean to the XIN mean within the envelope's time scale, so the XOUT mean is set by the balance of two saturated currents and drifts with picoampere differences. This is not fixed yet and is listed in signoff/pending.
+
+## Squarer free-running and drifting with amplitude
+
+With XIN quiet, the squarer's duty servo ramped its input until the output flipped and then reversed, so CLK_OUT toggled near 8.6 kHz with no crystal (89 edges in 5 ms at tt on bench clk_hold). Its starved first stage needed its input to move a few n UT before its current switched, so its delay fell as the amplitude grew and CLK_OUT read 46 to 90 ppm high on the top bench. The squarer is now fed from XIN through 75 fF into an unstarved-nfet first stage whose edge hardly moves with amplitude, CLK_EN from the logic is retimed by a master-slave latch pair clocked by the squarer's own stages and gates the output stage, and the squarer draws 14.3 nA at tt instead of 21.1 nA.

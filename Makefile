@@ -3,13 +3,20 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/xo_cal_cosim.so
 RTL := rtl/xo_cal.sv rtl/xo_cal_cosim.sv
+MODEL := build/model/xo_envelope.osdi
 
-.PHONY: all cosim test signoff layout reset-ringing crossings threshold-300 settle-long mean-lag clean
+.PHONY: all cosim model test signoff layout flow reset-ringing crossings threshold-300 settle-long mean-lag code-step clean
 
 all: cosim
 	$(SIGNOFF) sim signoff/xo32k.toml top --corner tt
 
 cosim: $(COSIM)
+
+model: $(MODEL)
+
+$(MODEL): model/xo_envelope.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # vlnggen names its library after a .v source and finds none among .sv files,
 # so the unnamed result is renamed here. --x-initial-edge lets a reset that is
@@ -21,12 +28,15 @@ $(COSIM): $(RTL) Makefile
 	test -f build/cosim/.so || { tail -20 build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
-test: cosim
+test: cosim model
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
-signoff: cosim layout
+signoff: cosim model layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+flow:
+	$(PYTHON) -m xo32k.flow
 
 layout:
 	mkdir -p build/layout
@@ -38,7 +48,7 @@ reset-ringing:
 
 # crossed corners, each block's shortest bench, see doc/records/crossings.md
 CROSSINGS := ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
-CROSSING_BENCHES := rneg bias_resistor stability threshold duty top
+CROSSING_BENCHES := rneg bias_resistor stability threshold duty top clk_hold
 crossings: cosim layout
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim bench/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner.$$bench || exit 1; \
@@ -55,6 +65,13 @@ settle-long: layout
 # see doc/records/mean_lag.md
 mean-lag: layout
 	$(SIGNOFF) sim signoff/xo32k.toml mean_lag --corner ss_cold --at reset_code=31,8 --out build/mean_lag
+
+# see doc/records/code_step.md
+code-step: layout
+	$(SIGNOFF) sim signoff/xo32k.toml mean_lag -j 1 --corner tt --at reset_code=31 --at dwell_code=7 --at preset=0.11462 --out build/code_step/tt
+	$(SIGNOFF) sim signoff/xo32k.toml mean_lag -j 1 --corner ss_cold --at reset_code=31 --at dwell_code=8 --at preset=0.11271 --out build/code_step/ss_cold
+	$(SIGNOFF) sim signoff/xo32k.toml mean_lag -j 1 --corner tt --at reset_code=7 --at dwell_code=7 --at preset=0.11462 --out build/code_step/tt_settled
+	$(SIGNOFF) sim signoff/xo32k.toml mean_lag -j 1 --corner ss_cold --at reset_code=8 --at dwell_code=8 --at preset=0.11271 --out build/code_step/ss_cold_settled
 
 clean:
 	rm -rf build

@@ -50,7 +50,7 @@ let period = 1/2048
 let rcgain = 1/sqrt(1 + (2*pi*34816*10k*22p)^2)
 
 * settling before each burst, in periods, for the step that bisection takes there
-compose settle values 10 7 6 5 4 3 2
+compose settle values 10 10 10 7 6 5 4 3 2
 
 * xin mean at the trip amplitude: the core's own operating point, lowered by n UT ln I0(A / n UT)
 * with n UT from a halving of the core current and A near 110 mV
@@ -81,11 +81,11 @@ let tstop = period
 stop when time = $&tstop
 tran 0.1u 40m 0 1u
 
-* bisection from 80 to 160 mV peak
-let low = 0.08
-let high = 0.16
+* bisection from 10 to 250 mV peak, so that a trip far from A_th is still found
+let low = 0.01
+let high = 0.25
 let step = 0
-while step < 7
+while step < 9
   let amplitude = (low + high)/2
   alter vamplitude dc=$&amplitude
   let tstop = tstop + settle[step]*period
@@ -111,8 +111,13 @@ while step < 7
   let step = step + 1
 end
 
-let threshold_mv = high*rcgain*1000
-print threshold_mv
+* a comparator that never flips in the range has no threshold
+if low gt 0.011 and high lt 0.249
+  let threshold_mv = high*rcgain*1000
+  print threshold_mv
+else
+  echo "no threshold: amp_ok did not flip between 10 and 250 mV peak"
+end
 .endc
 
 .end

@@ -131,3 +131,23 @@ def test_wrdata_repeated_and_backward_time(tmp_path):
     backward.write_text("0 0.1\n2e-6 0.2\n1e-6 0.3\n")
     with pytest.raises(MeasureError):
         measure.read_wrdata(backward, 1)
+
+
+def test_cycle_means_of_a_known_offset():
+    time, value = sine(amplitude=0.15, offset=0.37)
+    _, means = measure.cycle_means(time, value)
+    assert means == pytest.approx(0.37, abs=1e-4)
+
+
+def test_cycle_means_follow_a_moving_offset():
+    time, value = sine(amplitude=0.1, offset=0.0)
+    value = value + 0.5 - 100 * time
+    centres, means = measure.cycle_means(time, value)
+    assert means == pytest.approx(0.5 - 100 * centres, abs=1e-3)
+    assert np.polyfit(centres, means, 1)[0] == pytest.approx(-100, rel=0.02)
+
+
+def test_cycle_means_of_a_flat_record_fail():
+    time = np.linspace(0, 1e-3, 100)
+    with pytest.raises(MeasureError):
+        measure.cycle_means(time, np.full(100, 0.4))

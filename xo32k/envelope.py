@@ -11,7 +11,7 @@ DECAY_AMPLITUDE = 0.250
 
 def main():
     corner = Corner.from_environment()
-    a_th, predicted, k_s, changes = calibration_point(corner)
+    a_th, predicted, k_s, changes, _ = calibration_point(corner)
     print(f"a_th_mv = {a_th * 1e3:.3f}")
     print(f"k_s_predicted = {predicted}")
     for code, change in sorted(changes.items()):

@@ -102,6 +102,19 @@ def cycle_amplitudes(time, value):
     return np.array(centres), np.array(amplitudes)
 
 
+def cycle_means(time, value):
+    """(time, mean) of each whole cycle, split at the rising crossings of the record's mean."""
+    time, value = _check(time, value)
+    edges = np.searchsorted(time, crossings(time, value, float(np.mean(value)), "rise"))
+    if edges.size < 3:
+        raise MeasureError("fewer than two whole cycles")
+    centres, means = [], []
+    for start, end in zip(edges[:-1], edges[1:]):
+        centres.append(0.5 * (time[start] + time[end]))
+        means.append(np.trapezoid(value[start:end + 1], time[start:end + 1]) / (time[end] - time[start]))
+    return np.array(centres), np.array(means)
+
+
 def envelope_change_pct(time, value, cycles=400, skip=20):
     """Relative change of the envelope over a number of cycles, from a log-linear fit.
 

@@ -1,25 +1,95 @@
-"""Model bench, transistor part: A_th, k_s, the comparator's trip amplitude and the current at k_s + 2."""
+"""Model bench: the envelope model fitted on transistors at the corner, the search on it with the logic, and the current at its lock."""
 
+import math
 import sys
 
-from xo32k.spice import Corner
-from xo32k.transistor import calibration_point, locked_current, trip_amplitude
+from xo32k import fit, physics
+from xo32k.spice import Corner, SimulationError, need, render, run, values
+from xo32k.transistor import AMPLITUDES, calibration_point, core_bias, envelope, locked_current, mean_time_constant, trip_amplitude
 
 LOCK_OFFSET = 2
+TOP_CODE = 31
+GROW_AMPLITUDE = 0.050
+DECAY_AMPLITUDE = 0.250
+MOTIONAL_START = 1e-9
 RINGING = 0.18
+REPLICA_TAU = 0.4e-3
+SETTLED = 0.002
+
+
+def envelope_zero(corner, code, bias, grow, decay):
+    """Envelope-zero amplitude on transistors at a code, from the grow and decay runs and two runs near the zero."""
+    points = [grow, decay]
+    for index in range(2):
+        guess = fit.envelope_zero(points)
+        change, _ = envelope(corner, code, guess, bias, f"zero{index}")
+        print(f"zero_run{index}_mv = {guess * 1e3:.3f}")
+        print(f"zero_run{index}_change_pct = {change:.4f}")
+        points.append(fit.EnvelopePoint(code, guess, change))
+    return fit.envelope_zero(points)
+
+
+def model_parameters(core, detector_slope, trip, mean_tau):
+    return dict(unit_current=core.unit_current, slope_n=core.slope_n, slope_p=core.slope_p, detector_slope=detector_slope,
+                trip_amplitude=trip, mean_tau=mean_tau, replica_tau=REPLICA_TAU)
 
 
 def main():
     corner = Corner.from_environment()
-    a_th, predicted, k_s, _ = calibration_point(corner)
+
+    # transistor runs
+    a_th, predicted, k_s, changes, splits = calibration_point(corner)
     print(f"a_th_mv = {a_th * 1e3:.3f}")
     print(f"k_s_predicted = {predicted}")
     print(f"k_s = {k_s}")
-    print(f"trip_mv = {trip_amplitude(corner) * 1e3:.3f}")
+    trip = trip_amplitude(corner)
+    print(f"trip_mv = {trip * 1e3:.3f}")
+    target = min(k_s + LOCK_OFFSET, TOP_CODE)
+    bias = core_bias(corner, target)
+    grow = fit.EnvelopePoint(target, GROW_AMPLITUDE, envelope(corner, target, GROW_AMPLITUDE, bias, "grow")[0])
+    decay = fit.EnvelopePoint(target, DECAY_AMPLITUDE, envelope(corner, target, DECAY_AMPLITUDE, bias, "decay")[0])
+    mean_tau = mean_time_constant(corner, target, GROW_AMPLITUDE, bias, "grow")
 
-    # the search on the model is not built, so the current is taken at k_s + 2 itself
-    code = min(k_s + LOCK_OFFSET, 31)
+    # fit, with the runs near the envelope zero held out of it
+    points = [fit.EnvelopePoint(code, a_th, change) for code, change in sorted(changes.items())] + [grow, decay]
+    core, residual = fit.fit_core(points, bias.slope_n, bias.slope_p)
+    detector_slope = fit.fit_detector(AMPLITUDES, splits)
+    print(f"fit_unit_current_na = {core.unit_current * 1e9:.4f}")
+    print(f"fit_slope_n_mv = {core.slope_n * 1e3:.3f}")
+    print(f"fit_slope_p_mv = {core.slope_p * 1e3:.3f}")
+    print(f"fit_residual_pct = {residual * 100:.3f}")
+    print(f"fit_detector_slope_mv = {detector_slope * 1e3:.3f}")
+    print(f"fit_mean_tau_ms = {mean_tau * 1e3:.3f}")
+    a_zero = envelope_zero(corner, target, bias, grow, decay)
+    print(f"a_zero_mv = {a_zero * 1e3:.3f}")
+    parameters = model_parameters(core, detector_slope, trip, mean_tau)
+
+    # model at the target code, settled
+    held = values(run(corner, "model_held", render("model_held.sp", code=target, start_amplitude=a_zero, **parameters)))
+    early, steady = need(held, "amplitude_early", "amplitude_end")
+    if abs(steady / early - 1) > SETTLED:
+        raise SimulationError(f"the model's amplitude at code {target} still moves from {early * 1e3:.2f} to {steady * 1e3:.2f} mV")
+    print(f"a_model_mv = {steady * 1e3:.3f}")
+    print(f"amplitude_error_pct = {100 * abs(steady - a_zero) / a_zero:.3f}")
+
+    # start-up at the top code from a 1 nA motional current
+    start = MOTIONAL_START / (physics.OMEGA * 2 * physics.LOAD)
+    started = values(run(corner, "model_start", render("model_start.sp", start_amplitude=start, **parameters)))
+    print(f"t_ok_ms = {need(started, 't_ok')[0] * 1e3:.2f}")
+
+    # search with the logic
+    found = values(run(corner, "model_search", render("model_search.sp", start_amplitude=start, **parameters)))
+    if "t_lock" not in found:
+        raise SimulationError("the search on the model did not lock within its 20 s")
+    t_lock, code, failed, amp_ok = need(found, "t_lock", "code_end", "fail_end", "amp_ok_end")
+    if failed > 0.9 or amp_ok < 0.9 or abs(code - round(code)) > 1e-6:
+        raise SimulationError(f"the search ended at code {code} with FAIL {failed:.2f} V and AMP_OK {amp_ok:.2f} V")
+    code = int(round(code))
+    print(f"t_lock_s = {t_lock:.4f}")
     print(f"code_locked = {code}")
+    print(f"lock_error = {abs(code - target)}")
+
+    # current at the model's lock, on transistors
     print(f"i_locked_na = {locked_current(corner, code, RINGING) * 1e9:.3f}")
     return 0
 

@@ -13,7 +13,8 @@ PERIOD = 1.0 / FREQUENCY
 BOLTZMANN_OVER_Q = 8.617333e-5
 
 ERROR = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
-                   r"Unable to open input file|no such vector|could not find a valid modelname")
+                   r"Unable to open input file|no such vector|could not find a valid modelname|"
+                   r"^\s*\.model envelope\b.*\n\s*unrecognized parameter")
 
 
 class SimulationError(RuntimeError):
@@ -56,6 +57,31 @@ def run(corner, name, body):
     return text
 
 
+def render(template, **params):
+    """Body of a deck from bench/, with the named .param lines set and its includes made absolute."""
+    path = ROOT / "bench" / template
+    wanted = {name.lower(): value for name, value in params.items()}
+    lines = []
+    for line in path.read_text().splitlines()[1:]:
+        words = line.split()
+        if not words or words[0].lower() == ".end":
+            lines.append(line)
+            continue
+        if words[0].lower() == ".include":
+            lines.append(f'.include "{(path.parent / line.split(None, 1)[1].strip().strip(chr(34))).resolve()}"')
+            continue
+        match = re.fullmatch(r"\.param\s+(\w+)\s*=\s*\S+", line.strip(), re.IGNORECASE)
+        if match and match[1].lower() in wanted:
+            lines.append(f".param {match[1]}={wanted.pop(match[1].lower()):.9g}")
+            continue
+        lines.append(line.replace("$ROOT", str(ROOT)))
+    if wanted:
+        raise SimulationError(f"bench/{template} has no .param line for {', '.join(sorted(wanted))}")
+    while lines and lines[-1].strip().lower() in ("", ".end"):
+        lines.pop()
+    return "\n".join(lines)
+
+
 def values(text):
     """{name: value} of the 'name = number' lines that print and meas write."""
     found = {}
@@ -72,10 +98,3 @@ def need(found, *names):
     if missing:
         raise SimulationError(f"ngspice printed no value for {', '.join(missing)}")
     return [found[name] for name in names]
-
-
-def code_sources(code, supply="{vdd}"):
-    """Voltage sources that hold D0..D4 at a code."""
-    if not 0 <= code <= 31:
-        raise ValueError(f"code {code} is outside 0..31")
-    return "\n".join(f"vcode{bit} d{bit} 0 {supply if code >> bit & 1 else 0}" for bit in range(5))

@@ -81,3 +81,19 @@ In a two-second run of the extracted core at code 8 at tt, the XOUT mean climbed
 ## Squarer free-running and drifting with amplitude
 
 With XIN quiet, the squarer's duty servo ramped its input until the output flipped and then reversed, so CLK_OUT toggled near 8.6 kHz with no crystal (89 edges in 5 ms at tt on bench clk_hold). Its starved first stage needed its input to move a few n UT before its current switched, so its delay fell as the amplitude grew and CLK_OUT read 46 to 90 ppm high on the top bench. The squarer is now fed from XIN through 75 fF into an unstarved-nfet first stage whose edge hardly moves with amplitude, CLK_EN from the logic is retimed by a master-slave latch pair clocked by the squarer's own stages and gates the output stage, and the squarer draws 14.3 nA at tt instead of 21.1 nA.
+
+## Model search slowed by its clock source
+
+The first model deck fed CLK to the logic from a pulse source through an adc_bridge, like the transistor decks. Each pulse puts four breakpoints in every cycle, and ngspice restarts with a small step after each, so a 16 s search took 21 million time points and 11 minutes. The clock is now made in the event domain by a d_osc, which sets no analog breakpoints. The same search locked at the same code at the same time (14.501 s at tt) in under a second.
+
+## XIN mean modelled as slew-limited
+
+The envelope model first moved the XIN mean at the pseudo-resistor's saturated current into the pin capacitance, about 6 mV/s at tt. The recorded code step at ss_cold (XIN mean lag after a code step) shows the mean 50 mV off at 8 ms and within 9 mV of its large-signal level by 31 ms, far faster than the pair can carry. The mean moves with XOUT through C0 and the gate capacitances, not through the pair alone. The model now takes a first-order lag towards n UT ln I0(A / n UT) below the small-signal bias, with a time constant fitted from a core run whose mean is preset 30 mV high against the settled run.
+
+## DAC fault lost behind the extracted core
+
+Once xo_core was simulated from its layout, the planted DAC polarity slip, which edited only the schematic, no longer reached the rneg bench, and the fault went uncaught. The slip is now made in both the schematic and the layout script (the MSB switch gated from D4 instead of D4B), and the fault rebuilds the layout before the bench runs. LVS still matches, as it should for a slip drawn in both views, and gm_top_70c falls to 3.5 to 5.0 times gm_crit.
+
+## Comparator faults that the search absorbed
+
+The first model fault swapped the gates of the two reference followers in amp_cmp, so that pair B saw -VREF and amplitude-OK was flagged at any amplitude. The threshold deck then read the bottom of its search range (80.5 mV with the old 80 to 160 mV range, 10.6 mV after it was widened), and the search on the model still locked at k_s + 2 at tt. With the trip at 10.6 mV the search stepped down to code 1, where the swing decayed below the trip, then stepped up from a few millivolts until code 6 grew past the trip within one dwell, and locked two codes above that. A tail B stack drawn at twice its width raised the threshold beyond 250 mV, so the deck found no trip at all. The planted fault is now the VREP input device of pair A drawn at w = 1 um, which raises the trip amplitude to 159.8, 156.1 and 169.2 mV at tt, ss_cold and ff_hot and makes the search lock two codes high at every corner. The threshold deck searches 10 to 250 mV in nine steps and prints no threshold when amp_ok never flips in that range.

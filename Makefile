@@ -5,7 +5,7 @@ COSIM := build/cosim/xo_cal_cosim.so
 RTL := rtl/xo_cal.sv rtl/xo_cal_cosim.sv
 MODEL := build/model/xo_envelope.osdi
 
-.PHONY: all cosim model test signoff layout flow reset-ringing crossings threshold-300 settle-long mean-lag code-step clean
+.PHONY: all cosim model test signoff layout flow reset-ringing crossings threshold-300 settle-long mean-lag code-step noise clean
 
 all: cosim
 	$(SIGNOFF) sim signoff/xo32k.toml top --corner tt
@@ -65,6 +65,10 @@ settle-long: layout
 # see doc/records/mean_lag.md
 mean-lag: layout
 	$(SIGNOFF) sim signoff/xo32k.toml mean_lag --corner ss_cold --at reset_code=31,8 --out build/mean_lag
+
+# phase-noise estimate, see the datasheet
+noise: layout
+	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/xo32k.toml noise --corner $$corner --out build/noise_$$corner || exit 1; done
 
 # see doc/records/code_step.md
 code-step: layout

@@ -113,10 +113,10 @@ The plan was reviewed before design by working concrete cases through it: headro
      - The crystal model takes the same charge across the pins in the same microsecond, which leaves 0.06 mV on passive loads.
      - Every bench that presets the crystal (top, startup, envelope, model, mean_lag, settle_long, reset_ringing).
    * - C5
-     - At the locked code the XOUT mean is held only by the balance of two saturated device currents, because the pseudo-resistor pair (610 GOhm at tt) ties it to the XIN mean with a time constant of about 13 s. In a two-second run at code 8 at tt the XOUT mean climbed from 0.21 V to 0.66 V, then jumped to VS near 1 s, and the oscillation decayed to under 1 mV.
+     - At the locked code the XOUT mean is held only by the balance of two saturated device currents, because the pseudo-resistor pair (610 GOhm at tt, the simulator's floor) ties it to the XIN mean only through picoampere currents. In a two-second run at code 8 at tt the XOUT mean climbed from 0.21 V to 0.66 V, then jumped to VS near 1 s, and the oscillation decayed to under 1 mV.
      - serious
-     - None yet. A bias element or servo that holds the XOUT mean within tens of ms at every corner is needed.
-     - Bench settle_long, recorded in Long run at the locked code (*pending*).
+     - The jump at 1 s was the crystal model's preset firing a second time (its pulse period was 1 s), not the bias. With the period at 1000 s the run settles at 155.4 mV peak with 0.40% spread over its last 500 ms. The XOUT mean still settles about 185 mV below VS, where the PMOS limits the amplitude, and its drift rate in simulation depends on gmin and reltol. No bias that holds the XOUT mean was added.
+     - Bench settle_long, recorded in Long run at the locked code.
 
 Changes since the review
 ------------------------

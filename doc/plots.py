@@ -57,7 +57,7 @@ def rneg_plot(folder, source):
     axes.set_xlabel("code")
     axes.set_ylabel("|Rneg|, kOhm")
     axes.set_title("|Rneg| against code, fitted model and AC analysis", fontsize=10)
-    axes.legend(fontsize=6, ncol=3, loc="lower right")
+    axes.legend(fontsize=6, ncol=1, loc="upper left")
     finish(figure, "rneg_code.png", source)
 
 

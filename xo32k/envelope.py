@@ -1,5 +1,6 @@
 """Envelope bench: A_th and k_s on transistors, then growth at 100 mVpp and decay at 500 mVpp at k_s + 2."""
 
+import concurrent.futures
 import sys
 
 from xo32k.spice import Corner
@@ -20,8 +21,10 @@ def main():
 
     code = min(k_s + 2, 31)
     bias = core_bias(corner, code)
-    grow, grow_loss = envelope(corner, code, GROW_AMPLITUDE, bias, "grow")
-    decay, decay_loss = envelope(corner, code, DECAY_AMPLITUDE, bias, "decay")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        growing = pool.submit(envelope, corner, code, GROW_AMPLITUDE, bias, "grow")
+        decaying = pool.submit(envelope, corner, code, DECAY_AMPLITUDE, bias, "decay")
+        (grow, grow_loss), (decay, decay_loss) = growing.result(), decaying.result()
     print(f"grow_pct = {grow:.4f}")
     print(f"decay_pct = {-decay:.4f}")
     print(f"numerical_loss_pct = {max(abs(grow_loss), abs(decay_loss)):.4f}")

@@ -1,6 +1,6 @@
 """Model bench: the envelope model fitted on transistors at the corner, the search on it with the logic, and the current at its lock."""
 
-import math
+import concurrent.futures
 import sys
 
 from xo32k import fit, physics
@@ -22,11 +22,8 @@ def envelope_zero(corner, code, bias, grow, decay):
     points = [grow, decay]
     for index in range(2):
         guess = fit.envelope_zero(points)
-        change, _ = envelope(corner, code, guess, bias, f"zero{index}")
-        print(f"zero_run{index}_mv = {guess * 1e3:.3f}")
-        print(f"zero_run{index}_change_pct = {change:.4f}")
-        points.append(fit.EnvelopePoint(code, guess, change))
-    return fit.envelope_zero(points)
+        points.append(fit.EnvelopePoint(code, guess, envelope(corner, code, guess, bias, f"zero{index}")[0]))
+    return fit.envelope_zero(points), points[2:]
 
 
 def model_parameters(core, detector_slope, trip, mean_tau):
@@ -37,18 +34,26 @@ def model_parameters(core, detector_slope, trip, mean_tau):
 def main():
     corner = Corner.from_environment()
 
-    # transistor runs
-    a_th, predicted, k_s, changes, splits = calibration_point(corner)
+    # transistor runs, the slowest ones beside the chain that needs k_s
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        tripping = pool.submit(trip_amplitude, corner)
+        a_th, predicted, k_s, changes, splits = calibration_point(corner)
+        target = min(k_s + LOCK_OFFSET, TOP_CODE)
+        bias = core_bias(corner, target)
+        # the lock usually lands on the target, so its current is taken there ahead of the search
+        current_at_target = pool.submit(locked_current, corner, target, RINGING)
+        growing = pool.submit(envelope, corner, target, GROW_AMPLITUDE, bias, "grow")
+        decaying = pool.submit(envelope, corner, target, DECAY_AMPLITUDE, bias, "decay")
+        grow = fit.EnvelopePoint(target, GROW_AMPLITUDE, growing.result()[0])
+        settling = pool.submit(mean_time_constant, corner, target, GROW_AMPLITUDE, bias, "grow")
+        decay = fit.EnvelopePoint(target, DECAY_AMPLITUDE, decaying.result()[0])
+        a_zero, zero_runs = envelope_zero(corner, target, bias, grow, decay)
+        mean_tau = settling.result()
+        trip = tripping.result()
     print(f"a_th_mv = {a_th * 1e3:.3f}")
     print(f"k_s_predicted = {predicted}")
     print(f"k_s = {k_s}")
-    trip = trip_amplitude(corner)
     print(f"trip_mv = {trip * 1e3:.3f}")
-    target = min(k_s + LOCK_OFFSET, TOP_CODE)
-    bias = core_bias(corner, target)
-    grow = fit.EnvelopePoint(target, GROW_AMPLITUDE, envelope(corner, target, GROW_AMPLITUDE, bias, "grow")[0])
-    decay = fit.EnvelopePoint(target, DECAY_AMPLITUDE, envelope(corner, target, DECAY_AMPLITUDE, bias, "decay")[0])
-    mean_tau = mean_time_constant(corner, target, GROW_AMPLITUDE, bias, "grow")
 
     # fit, with the runs near the envelope zero held out of it
     points = [fit.EnvelopePoint(code, a_th, change) for code, change in sorted(changes.items())] + [grow, decay]
@@ -60,12 +65,14 @@ def main():
     print(f"fit_residual_pct = {residual * 100:.3f}")
     print(f"fit_detector_slope_mv = {detector_slope * 1e3:.3f}")
     print(f"fit_mean_tau_ms = {mean_tau * 1e3:.3f}")
-    a_zero = envelope_zero(corner, target, bias, grow, decay)
+    for index, point in enumerate(zero_runs):
+        print(f"zero_run{index}_mv = {point.amplitude * 1e3:.3f}")
+        print(f"zero_run{index}_change_pct = {point.change_pct:.4f}")
     print(f"a_zero_mv = {a_zero * 1e3:.3f}")
     parameters = model_parameters(core, detector_slope, trip, mean_tau)
 
     # model at the target code, settled
-    held = values(run(corner, "model_held", render("model_held.sp", code=target, start_amplitude=a_zero, **parameters)))
+    held = values(run(corner, "model_held", kit=False, body=render("model_held.sp", code=target, start_amplitude=a_zero, **parameters)))
     early, steady = need(held, "amplitude_early", "amplitude_end")
     if abs(steady / early - 1) > SETTLED:
         raise SimulationError(f"the model's amplitude at code {target} still moves from {early * 1e3:.2f} to {steady * 1e3:.2f} mV")
@@ -74,11 +81,11 @@ def main():
 
     # start-up at the top code from a 1 nA motional current
     start = MOTIONAL_START / (physics.OMEGA * 2 * physics.LOAD)
-    started = values(run(corner, "model_start", render("model_start.sp", start_amplitude=start, **parameters)))
+    started = values(run(corner, "model_start", kit=False, body=render("model_start.sp", start_amplitude=start, **parameters)))
     print(f"t_ok_ms = {need(started, 't_ok')[0] * 1e3:.2f}")
 
     # search with the logic
-    found = values(run(corner, "model_search", render("model_search.sp", start_amplitude=start, **parameters)))
+    found = values(run(corner, "model_search", kit=False, body=render("model_search.sp", start_amplitude=start, **parameters)))
     if "t_lock" not in found:
         raise SimulationError("the search on the model did not lock within its 20 s")
     t_lock, code, failed, amp_ok = need(found, "t_lock", "code_end", "fail_end", "amp_ok_end")
@@ -90,7 +97,8 @@ def main():
     print(f"lock_error = {abs(code - target)}")
 
     # current at the model's lock, on transistors
-    print(f"i_locked_na = {locked_current(corner, code, RINGING) * 1e9:.3f}")
+    current = current_at_target.result() if code == target else locked_current(corner, code, RINGING)
+    print(f"i_locked_na = {current * 1e9:.3f}")
     return 0
 
 

@@ -43,11 +43,20 @@ class Corner:
             raise SimulationError(f"{missing} is not set: run this through signoff, or set the SIGNOFF_ variables") from None
 
 
-def run(corner, name, body):
-    """Run one deck in the corner's folder and return its log. Any ngspice error raises."""
+def run(corner, name, body, kit=True):
+    """Run one deck in the corner's folder and return its log. Any ngspice error raises.
+
+    A deck of the envelope model alone needs no kit models or cells (kit=False), only the header's
+    options, temperature and parameters.
+    """
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
-    deck.write_text(f"* {name} at {corner.name}\n.include \"{corner.header}\"\n.include \"{corner.netlist}\"\n{body}\n.end\n")
+    if kit:
+        included = f".include \"{corner.header}\"\n.include \"{corner.netlist}\""
+    else:
+        included = "\n".join(line for line in corner.header.read_text().splitlines()
+                              if line.lower().startswith((".option", ".temp", ".param")))
+    deck.write_text(f"* {name} at {corner.name}\n{included}\n{body}\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)

@@ -61,9 +61,9 @@ def envelope(corner, code, amplitude, bias, name, offset=0.0):
     offset moves the preset XIN, XOUT and VS away from their large-signal values.
     """
     xin, vs = bias.at(amplitude)
-    run(corner, name, render("envelope_run.sp", code=code, amplitude=amplitude, xin_start=xin + offset, vs_start=vs + offset))
+    body = render("envelope_run.sp", code=code, amplitude=amplitude, xin_start=xin + offset, vs_start=vs + offset)
+    run(corner, name, body.replace("wrdata envelope.txt", f"wrdata {name}.txt"))
     record = corner.folder / f"{name}.txt"
-    (corner.folder / "envelope.txt").replace(record)
     time, xin_wave, reference = read_wrdata(record, 2)
     change = envelope_change_pct(time, xin_wave, CYCLES, SKIP)
     exact = 100 * math.expm1(-physics.RM / (2 * physics.LM) * CYCLES * PERIOD)

@@ -16,7 +16,7 @@ xo32k is a 32.768 kHz Pierce crystal oscillator macro on SKY130 for the always-o
   |  C1 = C2 = 22 pF cap_mim_m3_1    |  detector,      reference followers,
   +----+-------------------------+---+  replica,       dual-pair StrongARM,
        | XIN                XOUT |      mean follower  SR latch
-       +--- crystal, C0 ---------+                     squarer (XOUT, AC-coupled) --> CLK_OUT
+       +--- crystal, C0 ---------+                     squarer (XIN, AC-coupled) --> CLK_OUT
             1.5 pF stray (off chip)
 ```
 
@@ -31,7 +31,7 @@ xo32k is a 32.768 kHz Pierce crystal oscillator macro on SKY130 for the always-o
 | VREF | analog input | 60 mV threshold reference against VSS, gate load only |
 | CLK | input | 32.768 kHz logic clock, full swing |
 | RST_N | input | active-low reset of the calibration, which also closes the bias reset switches; hold it low for at least 1 ms after VDD and IBIAS are up, because VS needs about 0.4 ms to charge |
-| CLK_OUT | output | squared crystal clock, full swing into 50 fF; valid once AMP_OK is high |
+| CLK_OUT | output | squared crystal clock, full swing into 50 fF, held low until the first amplitude-OK after reset and while FAIL is set |
 | AMP_OK | output | comparator decision while calibrating, held at 1 after the lock |
 | LOCKED, FAIL | output | calibration done, and no amplitude-OK at the top code after a dwell |
 | CODE[4:0] | output | DAC code, for test |
@@ -40,48 +40,35 @@ The analog top level (ip/xo32k.spice) takes CODE[4:0], DET_EN and RST_N as input
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/xo32k.toml` in the `.ci/run` of commit a5f01e3 on a clean clone (wall time 587 s). All come from the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the envelope model is not built, so no figure comes from the model. The run ends SIGNOFF OPEN, and its open rows are listed in signoff/pending.
+The figures below were printed by `signoff run signoff/xo32k.toml` in the `.ci/run` of commit 7f8b940 on a clean clone. xo_core is simulated from its extracted layout, the other blocks from their schematics with estimated wire loads, and the calibration rows from the envelope model with the logic in d_cosim. The run ended SIGNOFF PASS for xo32k and for xo_core, and took 2960 s on a machine shared with other runs. The xo32k datasheet gives every row with its source, the model's fit, the supply currents, the phase-noise estimate and the plots.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| rneg_top | at least 350 kOhm | 427.7 | 402.8 | 434.2 | rneg |
-| gm_top_70c | at least 6 x gm_crit at 70 C | 8.04 | 6.69 | 9.70 | rneg |
-| bias_resistor | at least 1 GOhm | 182 | 639 | 1.57 | bias_resistor |
-| main_tt, main | at most 100 ppm | 89.9 | 68.4 | 9.1 | top |
-| startup | at most 100 ms | 1.53 | 1.81 | 1.72 | startup |
-| duty, 100 mV peak | 40 to 60% | 49.6 | 49.9 | 49.4 | duty |
-| duty, 600 mV peak | 40 to 60% | 50.7 | 50.0 | 49.3 | duty |
-| threshold_sigma, 30 samples | at most 8 mV | 4.03 | | | threshold |
-| envelope_grow at k_s + 2 | above 0% | 7.82 | 7.00 | 6.87 | envelope |
-| envelope_decay at k_s + 2 | above 0% | 0.90 | 0.75 | 2.10 | envelope |
-| i_locked at k_s + 2 | at most 300 nA | 155.3 | | | model |
-| calibration_lock, model_agreement | | open | open | open | model |
-| logic_bench, flow_route, flow_slack | | open | | | |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| rneg_top | at least 350 kOhm | 425.4 | 400.1 | 432.2 |
+| gm_top_70c | at least 6 x gm_crit | 7.94 | 6.62 | 9.57 |
+| main_tt, main | at most 100 ppm | 14.6 | 10.2 | 22.2 |
+| duty, 100 / 600 mV peak | 40 to 60% | 55.4 / 52.8 | 56.4 / 53.5 | 53.6 / 50.9 |
+| threshold_sigma, 30 samples | at most 8 mV | 3.96 | | |
+| envelope_grow / envelope_decay at k_s + 2 | above 0% | 6.83 / 1.95 | 6.67 / 1.76 | 8.08 / 1.54 |
+| calibration_lock (model) | at most 1 code | 0 | 0 | 0 |
+| model_agreement | at most 15% | 3.82 | 2.60 | 4.73 |
+| i_locked | at most 300 nA (stretch 150) | 149.0 | 161.6 | 159.3 |
+| t_ok_stretch (model) | at most 300 ms | 190.8 | 212.8 | 180.7 |
+| logic_bench, flow_route | 0 | 0, 0 | | |
+| flow_slack | at least 0 ns | 0.104 | | |
 
-The top bench measures CLK_OUT over 30 periods from 3 ms after reset, while the squarer's input and the XIN and XOUT means still settle. That drift moves the CLK_OUT edges by up to about 100 ppm over such a window, so the figure at tt is a settling figure. The load-pulled frequency of the crystal with 12.5 pF is 32768.3 Hz, 10 ppm above nominal, which the top bench reads at ff_hot.
-
-The model bench, in its transistor part, found the figures below in the same run. i_locked is the whole macro's supply current with the code held at k_s + 2 and DET_EN low. It misses the stretch goal of 150 nA at tt.
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| A_th, mV peak | 111.9 | 109.8 | 115.9 |
-| trip amplitude, mV peak | 110.5 | 108.0 | 115.5 |
-| k_s (predicted) | 6 (6) | 7 (6) | 5 (6) |
-| locked code k_s + 2 | 8 | 9 | 7 |
-| supply current at that code, nA | 155.3 | 167.2 | 144.9 |
-
-In the same run the envelope bench printed a numerical loss of the uncoupled crystal of at most 0.027% per 400 cycles, and the duty bench printed 21.1 nA for the squarer at tt at 100 mV peak.
+The planted faults are a DAC polarity slip drawn in both the schematic and the layout (caught by gm_top_70c), a narrow input device in the comparator (the model's search locks two codes high at every corner), a lock offset of one code in the logic (caught by the logic testbench) and an open MIM row in the core's layout (caught by LVS in signoff/xo_core.toml).
 
 ## Use
 
-The project needs ngspice 45 with Verilator for d_cosim, Python 3.11 with the packages in requirements.txt, and `signoff`, the sign-off command installed on the design machine. Only a run whose last line reads SIGNOFF PASS is signed off. Until every row is met, `signoff run` ends with SIGNOFF OPEN, and the open items are those in signoff/pending.
+The project needs ngspice 45 with Verilator for d_cosim, OpenVAF for the envelope model, Icarus Verilog for the logic testbenches, the OpenROAD flow scripts in $FLOW_HOME with the sky130hd platform, KLayout, Magic and Netgen for the drawn core, Python 3.11 with the packages in requirements.txt, and `signoff`, the sign-off command installed on the design machine. Only a run whose last line reads SIGNOFF PASS is signed off. Until every row is met, `signoff run` ends with SIGNOFF OPEN, and the open items are those in signoff/pending.
 
 ```
 make        # builds the logic for d_cosim and runs the whole macro at tt (bench top)
 make test   # pytest, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` installs the Python packages, prints signoff/pending, runs `make test` and prints the wall time.
+`.ci/run` installs the Python packages, checks that the machine's tools are on the path, prints signoff/pending, runs `make test` and prints the wall time. Runs outside CI are make targets (crossings, threshold-300, settle-long, mean-lag, code-step, reset-ringing), recorded in doc/records.
 
 ## Layout of the repository
 
@@ -89,8 +76,11 @@ make test   # pytest, then signoff run on each configuration in signoff/
 |---|---|
 | ip | one SPICE subcircuit a block, and the analog top level xo32k.spice |
 | rtl | calibration logic and its d_cosim wrapper |
-| bench | ngspice testbenches, the crystal model and the logic wrapper for d_cosim |
-| xo32k | measurement code and the command benches (envelope, model, startup post-processing) |
+| model | the envelope model in Verilog-A |
+| layout | the klayout.db script that draws xo_core, and its renderer |
+| flow | the OpenROAD flow settings, constraints and timing script of the logic |
+| bench | ngspice testbenches and the templates of the command benches, the crystal model, the logic wrapper for d_cosim, and the logic's SystemVerilog testbenches |
+| xo32k | measurement code, the fit, and the command benches (envelope, model, logic, flow, startup post-processing) |
 | tests | pytest tests of the measurement code, and planted faults |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review, design failures and recorded runs outside CI |
+| doc | datasheet and its plots with their generator, design review, design failures and recorded runs outside CI |

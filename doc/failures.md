@@ -76,7 +76,7 @@ The first clk_hold deck compared vectors with `>` inside `let`, which ngspice's 
 
 ## Oscillation lost at the locked code after one second
 
-In a two-second run of the extracted core at code 8 at tt, the XOUT mean climbed from 0.21 V to 0.66 V over the first second and then jumped to VS, which left the PMOS in triode and let the oscillation decay (Long run at the locked code). The pseudo-resistor pair conducts so little at tt that it does not hold the XOUT mean to the XIN mean within the envelope's time scale, so the XOUT mean is set by the balance of two saturated currents and drifts with picoampere differences. This is not fixed yet and is listed in signoff/pending.
+In a two-second run of the extracted core at code 8 at tt, the XOUT mean climbed from 0.21 V to 0.66 V over the first second and then jumped to VS, which left the PMOS in triode and let the oscillation decay (Long run at the locked code). The pseudo-resistor pair conducts so little at tt that it does not hold the XOUT mean to the XIN mean within the envelope's time scale, so the XOUT mean is set by the balance of two saturated currents and drifts with picoampere differences. The collapse itself turned out to be a repeated crystal preset (see Crystal preset fired again after one second), and the run now settles, but the XOUT mean still settles close to VS.
 
 ## Squarer free-running and drifting with amplitude
 
@@ -97,3 +97,7 @@ Once xo_core was simulated from its layout, the planted DAC polarity slip, which
 ## Comparator faults that the search absorbed
 
 The first model fault swapped the gates of the two reference followers in amp_cmp, so that pair B saw -VREF and amplitude-OK was flagged at any amplitude. The threshold deck then read the bottom of its search range (80.5 mV with the old 80 to 160 mV range, 10.6 mV after it was widened), and the search on the model still locked at k_s + 2 at tt. With the trip at 10.6 mV the search stepped down to code 1, where the swing decayed below the trip, then stepped up from a few millivolts until code 6 grew past the trip within one dwell, and locked two codes above that. A tail B stack drawn at twice its width raised the threshold beyond 250 mV, so the deck found no trip at all. The planted fault is now the VREP input device of pair A drawn at w = 1 um, which raises the trip amplitude to 159.8, 156.1 and 169.2 mV at tt, ss_cold and ff_hot and makes the search lock two codes high at every corner. The threshold deck searches 10 to 250 mV in nine steps and prints no threshold when amp_ok never flips in that range.
+
+## Crystal preset fired again after one second
+
+The crystal model's preset and balancing current pulses had a period of 1 s, so in the two-second run at the locked code the 150 mV preset fired again at 1.001 s at an arbitrary phase of the running swing. That second kick, not the bias, was what threw XOUT to VS and let the oscillation decay (Long run at the locked code). Every other bench ends well before 1 s. The pulse period is now 1000 s, and the two-second run settles at 155.4 mV peak with 0.40% spread over its last 500 ms. Lowering the simulator's minimum junction conductance to 1e-15 S did not change the collapse, and as a global option it breaks the operating point of the rneg bench, so it was not adopted.

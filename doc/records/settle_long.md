@@ -4,7 +4,7 @@ Bench settle_long runs xo_core (extracted) with the crystal model at code 8, whi
 
     signoff sim signoff/xo32k.toml settle_long --corner tt
 
-The bench has no row, so `signoff run` leaves it out. The run took about 50 minutes of ngspice time on one thread. An earlier one-second version of the same deck, with windows at fewer times, followed the same trajectory to 998 ms.
+The bench has no row, so `signoff run` leaves it out. The run of the working tree of commit 7f8b940, with the crystal model's preset period set to 1000 s, took 53 minutes on one thread while other runs shared the machine. The deck prints the spread of the XIN peak over its last 500 ms as late_spread_pct.
 
 | Time, ms | XIN peak, mV | XIN mean, mV | XOUT mean, mV | VS, mV |
 |---|---|---|---|---|
@@ -17,13 +17,17 @@ The bench has no row, so `signoff run` leaves it out. The run took about 50 minu
 | 505 | 169.7 | 320.5 | 630.6 | 833.0 |
 | 705 | 163.0 | 326.3 | 650.0 | 844.8 |
 | 955 | 158.9 | 329.7 | 662.4 | 852.1 |
-| 1005 | 43.0 | 408.3 | 1348.8 | 1348.9 |
-| 1105 | 28.3 | 413.7 | 1407.3 | 1407.4 |
-| 1505 | 5.4 | 419.2 | 1282.2 | 1282.5 |
-| 1955 | 0.7 | 420.7 | 1096.0 | 1099.5 |
+| 1005 | 158.4 | 330.0 | 664.1 | 853.0 |
+| 1105 | 157.5 | 330.6 | 666.7 | 854.5 |
+| 1505 | 155.9 | 331.1 | 672.2 | 857.2 |
+| 1955 | 155.4 | 331.1 | 673.8 | 858.1 |
+
+Over the last 500 ms the XIN peak lies between 155.42 and 156.04 mV, a spread of 0.40% (late_spread_pct).
 
 ## Result
 
-The envelope does not settle, and the oscillation collapses a little after one second. The XIN mean moves only about 30 mV in the first 400 ms, while the XOUT mean climbs from 0.21 V to 0.66 V. Between 955 ms and 1005 ms XOUT jumps to VS, the PMOS is left in triode, VS rises to the DAC's compliance near 1.4 V, and the 2.8 pF of C0 and board stray lifts XIN by about 80 mV. The swing then decays at about the crystal's own rate, to 0.7 mV peak at 1.955 s.
+The envelope settles without squegging. It rises to 172.6 mV at 405 ms, falls back as the XOUT mean climbs, and ends at 155.4 mV peak, moving by less than 0.1% a 100 ms at the end, well above the trip amplitude of 112.5 mV.
 
-The cause is XOUT's DC level. The pseudo-resistor pair reads 610 GOhm at tt, which is the simulator's minimum junction conductance, so it does not tie the XOUT mean to the XIN mean on the time scale of the envelope (22 pF times 610 GOhm is 13 s). The XOUT mean is then set only by the balance of two saturated device currents, and it drifts with picoampere differences until the PMOS loses its headroom. This is the squegging that the long run was meant to exclude. It is listed as open in signoff/pending (settle_long) and as case C5 in the design review. No fix was made in this round. Possible fixes are a bias element that holds the XOUT mean within a few tens of ms at every corner, or a slow servo of the XOUT mean.
+An earlier run of the same deck collapsed a little after one second. The crystal model's preset and balancing pulses then had a period of 1 s, so the 150 mV preset fired a second time at 1.001 s at an arbitrary phase of the running swing, which threw XOUT to VS. That run matched the table above to 955 ms. The pulse period is now 1000 s, so the preset fires once in every bench.
+
+The XOUT mean is still set by the balance of two saturated device currents, and the pseudo-resistor ties it to the XIN mean only through picoampere currents. It climbs from 0.21 V to 0.67 V and settles about 185 mV below VS, so the PMOS nears triode at the top of XOUT's swing and limits the amplitude to 155 mV, below the 182 mV envelope zero that the 400-cycle runs from preset slow nodes find at code 8. In copies of the first second of this run, the XOUT mean at 555 ms read 637, 440 and 388 mV with default settings, with the simulator's minimum junction conductance at 1e-15 S, and with reltol at 1e-5, so its drift rate in simulation is poorly conditioned and is not a prediction for silicon. A bias that holds the XOUT mean within tens of milliseconds would remove that dependence.

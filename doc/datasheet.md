@@ -1,0 +1,153 @@
+# xo32k datasheet
+
+xo32k is a 32.768 kHz Pierce crystal oscillator for the always-on sleep timer of a low-power SoC, on SKY130 with 1.8 V devices. A current-starved CMOS inverter in weak inversion drives an off-chip crystal between XIN and XOUT. Its starved rail VS is decoupled to VSS, so the NMOS and PMOS transconductances add and a given transconductance costs half the current of a single-device Pierce. A 5-bit binary-weighted mirror DAC sets the inverter current in steps of the 15 nA bias current. The load capacitors C1 and C2 (22 pF each, cap_mim_m3_1) and the bias pseudo-resistor are on chip.
+
+After reset the calibration logic holds each code for 16384 CLK cycles, starting at the top code. A source-follower peak detector beside a replica of the XIN mean, and a clocked StrongARM comparator, report whether the XIN swing stays above the amplitude at which the detector reads 60 mV above the replica (A_th, about 115 mV peak). The logic steps down to the lowest code that keeps amplitude-OK, adds two codes, confirms that code and locks. The oscillator then runs near twice its critical current instead of at a worst-case setting, and the detector and comparator are switched off. A self-biased, current-starved squarer fed from XIN makes CLK_OUT.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.8 V |
+| VSS | ground | substrate and return |
+| XIN, XOUT | analog | crystal pins |
+| IBIAS | analog input | 15 nA drawn out of the pin by the SoC bias, into a diode-connected pfet_01v8 to VDD |
+| VREF | analog input | 60 mV threshold reference against VSS, gate load only |
+| CLK | input | 32.768 kHz logic clock, full swing |
+| RST_N | input | asynchronous active-low reset of the calibration, which also closes the bias reset switches |
+| CLK_OUT | output | squared crystal clock, full swing into 50 fF, held low until the first amplitude-OK after reset and while FAIL is set |
+| AMP_OK | output | synchronised comparator decision while calibrating, held at 1 after the lock |
+| LOCKED | output | calibration done, code held |
+| FAIL | output | no amplitude-OK at the top code at the end of a dwell, cleared by the next passing dwell |
+| CODE[4:0] | output | DAC code, for test |
+
+RST_N must stay low for at least 1 ms after VDD and IBIAS are up, because VS needs about 0.4 ms to charge at the top code.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | 0 | 27 | 70 | C |
+| IBIAS | | 15 | | nA |
+| VREF | | 60 | | mV |
+| CLK | | 32.768 | | kHz |
+| Crystal (ABS07W motional model) | Rm 70 kOhm, Cm 3.4 fF, Lm 6.94 kH, C0 1.3 pF | | | |
+| Stray across the pins, off chip | | 1.5 | | pF |
+| CLK_OUT load | | | 50 | fF |
+
+With C1 = C2 = 22 pF and the stray, the load capacitance is 12.5 pF, the critical transconductance is about 2.3 uS and the peak of |Rneg| is about 690 kOhm.
+
+## Start-up and calibration
+
+While RST_N is low the calibration logic holds the top code (31) with the detector enabled, and transistor switches across the bias pseudo-resistors set XIN, XOUT, the replica node and the squarer's input at their operating points. After RST_N rises the crystal starts from its own noise at the top code. From a motional current of 1 nA (0.22 mV peak at XIN) the envelope model reaches amplitude-OK in 181 to 213 ms, which meets the 300 ms stretch goal. CLK_OUT stays low until the first synchronised amplitude-OK, so no edge is given before the crystal runs.
+
+Each code is held for 16384 CLK cycles (0.5 s). A code keeps amplitude-OK when the synchronised comparator flag is high in every one of the dwell's last 256 cycles. The code steps down by one after every such dwell. At the first failing code the code above it is dwelt again from the decayed amplitude, and the code steps up until one keeps amplitude-OK. That code plus two is confirmed by one more dwell, then LOCKED rises, DET_EN falls while CLK is low, AMP_OK holds 1 and the code is frozen. A search from the top code takes 29 to 30 dwells, 14.5 to 15.0 s on the model. If the top code fails its dwell, FAIL is set, CLK_OUT is held low and the top code is dwelt again, and the search resumes at the first passing dwell.
+
+The lock lands near twice the critical current. In weak inversion each code changes the steady amplitude by about 25 mV, so the 60 mV threshold leaves the locked code's amplitude between about 175 and 205 mV peak, inside the 50 to 250 mV window of the design.
+
+## Envelope model
+
+The model (model/xo_envelope.va, compiled by OpenVAF) is continuous in time and has four states. The first is the natural log of the XIN peak amplitude A, with
+
+    dA/dt = A (|Rneg(A, k)| - Rm) / (2 Lm)
+
+where |Rneg| follows Vittoz's relation with the pins' C0, C1 and C2, and the large-signal transconductance of both devices at code k is
+
+    Gm(A, k) = k I_u (2 I1(A / n_n UT) / (A I0(A / n_n UT)) + 2 I1(A / n_p UT) / (A I0(A / n_p UT)))
+
+The XIN mean follows its large-signal level, n_n UT ln I0(A / n_n UT) below the small-signal bias, with a first-order lag. The replica node follows the XIN mean through the mean follower. The detector's split VREP - VDET rises quickly with A and falls at the hold release rate I_b / C_h, and amplitude-OK is a smooth step of that split against its value at the comparator's trip amplitude.
+
+The model bench fits the model at each corner from transistor runs made in the same command. The unit current I_u and a common scale of the slopes n_n UT and n_p UT (which start from the core's own bias at a doubling of the current) are fitted by least squares to the envelope change of the extracted core over 400 cycles at A_th at k_s - 1 and k_s, and at 50 and 250 mV at k_s + 2. The detector slope is fitted to the detector's split at five held amplitudes, the trip amplitude is the threshold deck's worst-phase figure on transistors, and the time constant of the XIN mean is fitted from a core run with its mean preset 30 mV high against the settled run. Two further runs near the envelope zero at k_s + 2 find the zero on transistors and are not used by the fit. The replica node's time constant (0.4 ms) is the mean follower's design value.
+
+The code-step runs on the extracted core at tt and ss_cold, one dwell at k_s + 1 after a reset at the top code (record Code step from the reset bias against the envelope model), end 1.9% below and 8.7% above the model's amplitude. On transistors the XIN mean falls by 90 to 110 mV within 16 ms of the release, where the model's mean takes its fitted 57 to 65 ms. The lag of the mean moves the amplitude by less than 2% on transistors and not at all in the model, so the model carries the mean and the replica node without their reaching the envelope.
+
+## Results
+
+Every figure below was printed by `signoff run signoff/xo32k.toml` in the `.ci/run` of commit 7f8b940 on a clean clone, unless the table says otherwise. The Source column says what was simulated: "extracted" is the drawn xo_core from its layout, with the other blocks as schematics; "schematic" is the schematic with estimated wire loads; "model" is the envelope model with the calibration logic in d_cosim. Every run used fixed seeds and one ngspice thread.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
+|---|---|---|---|---|---|---|
+| rneg_top, top code | at least 350 kOhm | 425.4 | 400.1 | 432.2 | extracted, AC | rneg |
+| gm_top_70c, top code at 70 C | at least 6 x gm_crit | 7.94 | 6.62 | 9.57 | extracted, AC | rneg |
+| bias_resistor | at least 1 GOhm | 610 (1) | 662 (1) | 86.4 | schematic | bias_resistor |
+| bias_resistor_mismatch, 30 samples | at least 1 GOhm | | | 86.36 to 86.44 | schematic | bias_resistor |
+| main_tt, main | at most 100 ppm | 14.6 | 10.2 | 22.2 | extracted | top |
+| startup | at most 100 ms | 1.63 | 1.63 | 1.66 | extracted | startup |
+| duty at 100 / 600 mV peak | 40 to 60% | 55.4 / 52.8 | 56.4 / 53.5 | 53.6 / 50.9 | schematic | duty |
+| threshold_sigma, 30 samples | at most 8 mV | 3.96 | | | schematic | threshold |
+| follower_stability | at least 45 deg | 87.1 | 86.6 | 87.1 | schematic, AC | stability |
+| envelope_grow at k_s + 2, 100 mVpp | above 0% | 6.83 | 6.67 | 8.08 | extracted | envelope |
+| envelope_decay at k_s + 2, 500 mVpp | above 0% | 1.95 | 1.76 | 1.54 | extracted | envelope |
+| calibration_lock | at most 1 code | 0 | 0 | 0 | model | model |
+| model_agreement | at most 15% | 3.82 | 2.60 | 4.73 | model against extracted | model |
+| i_locked | at most 300 nA | 149.0 | 161.6 (2) | 159.3 (2) | extracted | model |
+| i_locked_stretch | at most 150 nA | 149.0 | | | extracted | model |
+| t_ok_stretch | at most 300 ms | 190.8 | 212.8 | 180.7 | model | model |
+| clk_hold, crystal open | 0 edges | 0 | 0 | 0 | extracted | clk_hold |
+| logic_bench | 0 failures | 0 | | | RTL | logic |
+| flow_route | 0 violations | 0 | | | routed logic | flow |
+| flow_slack, 5% derate | at least 0 ns | 0.104 (3) | | | routed logic | flow |
+| rneg_core (xo_core alone) | at least 350 kOhm (4) | 425.4 | 400.1 | 432.2 | extracted, AC | rneg |
+
+(1) At tt and ss_cold the pair's conductance is below the simulator's minimum junction conductance (1 pS), so the figure is that floor. With a minimum conductance of 1e-15 S the pair reads about 7.6 TOhm at tt and above 100 TOhm at ss_cold.
+(2) Printed at every corner, held to the limit at tt only, as the specification gives it.
+(3) Hold slack at the fast corner (ff, -40 C, 1.95 V). Setup slack is 9153 ns at the slow corner, because every path has most of a 30.5 us period.
+(4) From `signoff run signoff/xo_core.toml` in the same CI run, which ended SIGNOFF PASS with DRC clean, LVS matched and the layout fault caught. The core measures 217 x 146.86 um (31,868 um^2).
+
+The model bench's figures behind these rows, from the same run:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| A_th, mV peak (transistors) | 114.6 | 112.7 | 118.7 |
+| trip amplitude, mV peak (transistors, worst phase) | 112.5 | 110.7 | 117.2 |
+| k_s (predicted from the core's bias at code 6) | 6 (6) | 7 (6) | 6 (6) |
+| envelope zero at k_s + 2, mV peak (extracted) | 182.2 | 185.6 | 205.4 |
+| steady amplitude at k_s + 2, mV peak (model) | 175.2 | 180.8 | 195.7 |
+| fitted unit current, nA | 14.13 | 13.05 | 15.55 |
+| fitted slopes n_n UT / n_p UT, mV | 38.6 / 40.5 | 40.0 / 45.1 | 40.3 / 39.4 |
+| rms fit residual of abs(Rneg), % of Rm | 3.9 | 3.2 | 4.1 |
+| time constant of the XIN mean, ms | 56.8 | 64.7 | 14.0 |
+| locked code (model) | 8 | 9 | 8 |
+| time to lock from reset, s (model) | 14.50 | 15.00 | 14.50 |
+
+![abs(Rneg) against code](rneg_code.png)
+
+![envelope growth and decay at k_s + 2 at tt](envelope.png)
+
+![calibration on the model](search.png)
+
+The three plots are made by doc/plots.py from the run folder of the CI run above (build/signoff/xo32k/spec), as each plot's footer says. The dashed model curves in the envelope plot integrate the fitted |Rneg| from the extracted core's amplitude at cycle 20. The points in the |Rneg| plot are the rneg bench's AC figures on the extracted core at the top code. The fit is made at codes k_s - 1 to k_s + 2, and at the top code the fitted model overstates |Rneg| by 25 to 34% against the AC figures. The model uses the nominal C0, C1 and C2, while the drawn pins carry more capacitance, and at the top code the VS decoupling keeps less of the PMOS transconductance. Neither effect is seen near k_s. The calibration's figures come from codes near k_s.
+
+## Phase noise (estimate from .noise)
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the clock's phase noise is an estimate from .noise at the locked code (8), made by bench/noise.sp. The open-circuit noise voltage of the core between XIN and XOUT, with the crystal's own 4kTRm added, drives the motional branch, and Leeson's relation in its series form with the crystal's Q of 20,400 and the motional current of a 180 mV peak swing gives the core's part. The flicker corner comes from the drain noise of a core with both pins shorted for AC, at 10 Hz, 100 Hz and 32.768 kHz. The floor adds XIN's own noise over the carrier, and the squarer's edge jitter, taken as the first stage's integrated noise over its slower slew at the trip level. The motional branch is left out of the .noise run, because above critical transconductance the linearised loop with it has a pole pair in the right half plane at the oscillation frequency.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| port noise voltage, nV/sqrt(Hz) | 63.3 | 57.2 | 70.2 |
+| noise factor against 4kTRm | 4.45 | 4.10 | 4.72 |
+| flicker corner, kHz | 3.1 | 3.5 | 2.6 |
+| core alone at 100 Hz offset, dBc/Hz | -147.1 | -148.1 | -146.1 |
+| squarer jitter, ns rms an edge | 4.36 | 3.97 | 5.35 |
+| L(10 Hz), dBc/Hz | -105.8 | -106.6 | -104.1 |
+| L(100 Hz) and L(1 kHz), dBc/Hz | -106.1 | -106.9 | -104.3 |
+
+The figures were printed by `make noise` on the working tree of commit 7f8b940 with bench/noise.sp added (`signoff sim signoff/xo32k.toml noise --corner C`), outside CI. The squarer's jitter sets the clock's phase noise at every offset shown, about 40 dB above the core's own contribution at 100 Hz. A hand estimate of the same quantities agrees: two devices at 2qI with 120 nA each give 61 nV/sqrt(Hz) across C2, and the squarer's first-stage noise lies between sqrt(kT/C) on its 15 fF node (0.53 mV) and the 1.37 mV from .noise, which puts the floor between -114 and -106 dBc/Hz.
+
+## Supply current
+
+| Condition | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| locked at k_s + 2, detector off, 15 nA bias included (i_locked) | 149.0 | 161.6 | 159.3 | extracted, model bench |
+| top code, detector and comparator on, 4 to 5 ms after reset (top bench) | 506.3 | 504.6 | 517.0 | extracted, top bench |
+| core alone at the top code (rneg bench operating point) | 479.2 | 477.5 | 480.5 | extracted, rneg bench |
+| squarer at 100 / 600 mV peak into 50 fF (duty bench) | 14.3 / 13.0 | 12.1 / 9.7 | 24.5 / 23.2 | schematic, duty bench |
+
+All currents are in nA. During reset and the first dwell the DAC sits at the top code, so the macro draws about 0.5 uA. Over the search the current falls by about 15 nA a code, and after the lock the detector and comparator are off. The logic is not included, and is estimated apart from the flow's power report.
+
+## Layout
+
+![xo_core layout](xo_core_layout.png)
+
+xo_core is drawn by layout/xo_core.py (klayout.db) and rendered by layout/render.py. It holds C1 and C2 as rows of cap_mim_m3_1 units with their bottom plates on VSS, the VS decoupling capacitor, the DAC's unit sources in a common-centroid array with dummies, the inverter and the pseudo-resistor with its reset switch. DRC is clean in KLayout and Magic, and LVS matches 114 devices and 12 ports (CI run of commit 7f8b940).

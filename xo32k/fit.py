@@ -7,11 +7,10 @@ import numpy as np
 
 from xo32k import physics
 from xo32k.measure import MeasureError
+from xo32k.spice import FREQUENCY
 
-FREQUENCY = 32768.0
 CYCLES = 400
 UNIT_CURRENT = 15e-9
-PIN_CAPACITANCE = 2 * physics.LOAD + physics.C0_PINS
 
 
 @dataclasses.dataclass(frozen=True)

@@ -88,12 +88,18 @@ def duty_cycles(time, value, level, strict=True):
     return np.array(cycles)
 
 
-def cycle_amplitudes(time, value):
-    """(time, peak amplitude) of each whole cycle, split at the rising crossings of the mean."""
+def _cycle_edges(time, value):
+    """Checked record and the sample indices of its rising crossings of the mean, two whole cycles or more."""
     time, value = _check(time, value)
     edges = np.searchsorted(time, crossings(time, value, float(np.mean(value)), "rise"))
     if edges.size < 3:
         raise MeasureError("fewer than two whole cycles")
+    return time, value, edges
+
+
+def cycle_amplitudes(time, value):
+    """(time, peak amplitude) of each whole cycle, split at the rising crossings of the mean."""
+    time, value, edges = _cycle_edges(time, value)
     centres, amplitudes = [], []
     for start, end in zip(edges[:-1], edges[1:]):
         piece = value[start:end]
@@ -104,10 +110,7 @@ def cycle_amplitudes(time, value):
 
 def cycle_means(time, value):
     """(time, mean) of each whole cycle, split at the rising crossings of the record's mean."""
-    time, value = _check(time, value)
-    edges = np.searchsorted(time, crossings(time, value, float(np.mean(value)), "rise"))
-    if edges.size < 3:
-        raise MeasureError("fewer than two whole cycles")
+    time, value, edges = _cycle_edges(time, value)
     centres, means = [], []
     for start, end in zip(edges[:-1], edges[1:]):
         centres.append(0.5 * (time[start] + time[end]))

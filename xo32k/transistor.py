@@ -3,9 +3,9 @@
 import dataclasses
 import math
 
-from xo32k import physics
 import numpy as np
 
+from xo32k import physics
 from xo32k.fit import time_constant
 from xo32k.measure import MeasureError, cycle_means, envelope_change_pct, level_crossing, lowest_passing, read_wrdata
 from xo32k.spice import PERIOD, SimulationError, need, render, run, values

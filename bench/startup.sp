@@ -25,8 +25,14 @@ xlogic clk rst_n amp_raw det_en d0 d1 d2 d3 d4 amp_ok locked fail clk_en xo_logi
 cload clk_out 0 50f
 
 .control
-save v(xin) v(clk_out) v(amp_ok) v(vdd)
+save v(xin) v(clk_out) v(amp_ok) v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4)
 tran 50n 6m 0 50n
 wrdata startup.txt v(amp_ok) v(clk_out) v(xin) v(vdd)
+
+* dac code held after reset, read at both envelope windows
+let level = vecmax(v(vdd))
+let code = (16*v(d4) + 8*v(d3) + 4*v(d2) + 2*v(d1) + v(d0)) / level
+meas tran code_early find code at=1.75m
+meas tran code_late find code at=5.75m
 .endc
 .end

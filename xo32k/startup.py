@@ -28,7 +28,10 @@ def ready_time(time, amp_ok, clock, level, periods=16, low=0.4, high=0.6):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     time, amp_ok, clock, xin, supply = read_wrdata(folder / "startup.txt", 4)
-    growth = swing(time, xin, *LATE) / swing(time, xin, *EARLY)
+    early, late = swing(time, xin, *EARLY), swing(time, xin, *LATE)
+    growth = late / early
+    print(f"envelope_early_mv = {early / 2 * 1e3:.3f}")
+    print(f"envelope_late_mv = {late / 2 * 1e3:.3f}")
     print(f"growth = {growth:.6f}")
     if growth <= 1:
         print("no start-up time: the XIN envelope did not grow after reset")

@@ -115,7 +115,7 @@ The plan was reviewed before design by working concrete cases through it: headro
    * - C5
      - At the locked code the XOUT mean is held only by the balance of two saturated device currents, because the pseudo-resistor pair (610 GOhm at tt, the simulator's floor) ties it to the XIN mean only through picoampere currents. In a two-second run at code 8 at tt the XOUT mean climbed from 0.21 V to 0.66 V, then jumped to VS near 1 s, and the oscillation decayed to under 1 mV.
      - serious
-     - The jump at 1 s was the crystal model's preset firing a second time (its pulse period was 1 s), not the bias. With the period at 1000 s the run settles at 155.4 mV peak with 0.40% spread over its last 500 ms. The XOUT mean still settles about 185 mV below VS, where the PMOS limits the amplitude, and its drift rate in simulation depends on gmin and reltol. No bias that holds the XOUT mean was added.
+     - The jump at 1 s was the crystal model's preset firing a second time (its pulse period was 1 s), not the bias. With the period at 1000 s the run settles at 155.4 mV peak with 0.40% spread over its last 500 ms. The XOUT mean still settles about 185 mV below VS, where the PMOS limits the amplitude, and its drift rate in simulation depends on gmin and reltol. Crossed reset-switch wells, which hold the XOUT mean to the XIN mean, were tried and not adopted, because at ff_hot they limit the top code's swing near 186 mV and pull the frequency 72.5 ppm (Design failures, Crossed reset-switch wells). No bias that holds the XOUT mean was added.
      - Bench settle_long, recorded in Long run at the locked code.
 
 Changes since the review

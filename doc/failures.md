@@ -104,13 +104,13 @@ The crystal model's preset and balancing current pulses had a period of 1 s, so 
 
 ## Start-up figure missing at ss_cold in one CI run
 
-One `.ci/run` of commit 57cc092 on another machine printed growth but no ready_ms for the startup bench at ss_cold, so the startup post-processing found the XIN envelope no larger at 5.5 to 6 ms than at 1.5 to 2 ms. The same commit passed `.ci/run` here, and thirteen runs of the same ss_cold deck here all printed growth = 1.0757 and ready_ms = 1.6301: with gmin at 1e-13, with reltol at 8e-5, with a 40 ns step limit, with the kick, the clock phase or the supply ramp moved by a few microseconds, from a long path, with an empty environment, and with glibc's AVX2 and FMA code paths turned off. The cause was not found. The startup deck now also prints the DAC code at both envelope windows (code_early, code_late) and the post-processing prints both envelope amplitudes, and `.ci/run` prints those figures of every corner when the check fails, so that a repeat shows which part of the start-up went wrong.
+One `.ci/run` of commit 57cc092 on another machine printed growth but no ready_ms for the startup bench at ss_cold, so the startup post-processing found the XIN envelope no larger at 5.5 to 6 ms than at 1.5 to 2 ms. The same commit passed `.ci/run` here, and thirteen runs of the same ss_cold deck here all gave growth = 1.0757 (the two made through `signoff sim` also printed ready_ms = 1.6301). Besides the unchanged deck, they ran with gmin at 1e-13, with reltol at 8e-5, with a 40 ns step limit, with the kick, the clock phase or the supply ramp moved by a few microseconds, from a long path, with an empty environment, and with glibc's AVX2 and FMA code paths turned off. The cause was not found. The startup deck now also prints the DAC code at both envelope windows (code_early, code_late) and the post-processing prints both envelope amplitudes, and `.ci/run` prints those figures of every corner when the check fails, so that a repeat shows which part of the start-up went wrong.
 
 ## Crossed reset-switch wells (attempt 1 at the XOUT mean, not adopted)
 
 Both reset switch devices sit in one isolated p-well tied to XIN, so the well is a diode from XIN to the n+ diffusion on XOUT. At the swing's peaks, with XIN high and XOUT low, it conducts picoamperes one way, more than the open pair returns, which is a likely part of what pumps the XOUT mean above the XIN mean in the long run at the locked code (C5). The first attempt put the two devices in two isolated p-wells in one deep n-well, the XIN-to-T device on XOUT and the T-to-XOUT device on XIN, so that the wells are diodes in both directions. The change, xsw1's bulk on XOUT in a second isolated p-well of the same deep n-well, was made on a side branch and not merged.
 
-Bench settle_long was cut to 0.5 s and run at code 8 with `signoff sim signoff/xo32k.toml settle_long --schematic` at tt and ss_cold, on commit b8eecf6 and on the same tree with the wells crossed. At 455 ms the XOUT mean read 484.6 mV against an XIN mean of 313.2 mV at tt with one well, and 314.5 against 316.1 mV with the crossed wells (445.3 against 386.6 mV, and 375.7 against 387.6 mV at ss_cold). The same cut run on the extracted core with the wells crossed read, at tt, 320.2 against 321.3 mV. So the crossed wells hold the XOUT mean to the XIN mean.
+Bench settle_long was cut to 0.5 s and run at code 8 with `signoff sim signoff/xo32k.toml settle_long --schematic` at tt and ss_cold, on commit b8eecf6 and on the same tree with the wells crossed. At 455 ms the XOUT mean read 484.6 mV against an XIN mean of 313.2 mV at tt with one well, and 314.5 against 316.1 mV with the crossed wells (445.3 against 386.6 mV, and 375.7 against 387.6 mV at ss_cold). The same cut run on the extracted core with the wells crossed read, at tt, 320.2 against 321.3 mV. The whole two-second run (`signoff sim signoff/xo32k.toml settle_long --corner tt`) on the extracted core with the wells crossed settled at 178.6 mV peak with 0.03% spread over its last 500 ms, where one well settles at 155.4 mV, and at 1955 ms the XOUT mean read 318.2 mV against an XIN mean of 316.2 mV, where one well leaves it at 673.8 mV. So the crossed wells hold the XOUT mean to the XIN mean, and the locked code's amplitude settles within 2% of the 182.2 mV envelope zero of the 400-cycle runs.
 
-The `.ci/run` of that branch on a clean clone ended SIGNOFF FAIL on row main at ff_hot. On the top bench at the top code the XIN envelope stayed at about 186 mV peak from 1.5 to 5 ms (growth 0.996), so no frequency was printed, and XIN ran 72.5 ppm high. At tt the frequency error rose from 14.6 to 38.6 ppm. At ff_hot the envelope zero at k_s + 2 fell from 205.4 to 187.3 mV, envelope_decay rose from 1.54% to 3.36%, the model's fit residual rose from 4.1% to 16.4% of Rm and model_agreement from 4.73% to 9.74%, and bias_resistor fell from 86.4 to 69.0 GOhm. The other rows were met, and those that moved by more than 1% were bias_resistor at tt and ss_cold (316.6 and 331.1 GOhm, the simulator's floor with two more junction paths, against 610.1 and 662.2), envelope_decay at tt and ss_cold (1.59% and 1.37% against 1.95% and 1.76%), model_agreement at tt and ss_cold (0.33% and 1.03% against 3.82% and 2.60%) and t_ok_stretch (192.8, 214.9 and 173.8 ms against 190.8, 212.8 and 180.7). With both means equal, the pin-to-pin swing at ff_hot reaches the forward conduction of the two junctions (about 0.7 nA at 0.35 V) and the PMOS's headroom under VS, and the swing is limited there. Which of the two sets the limit was not separated. The envelope model has no term for either, so a fix must either keep the junctions out of conduction at the top code's swing or be carried into the model and the top bench.
+The `.ci/run` of that branch on a clean clone ended SIGNOFF FAIL on row main at ff_hot. On the top bench at the top code the XIN envelope stayed at about 186 mV peak from 1.5 to 5 ms (growth 0.996), so no frequency was printed, and XIN ran 72.5 ppm high. At tt the frequency error rose from 14.6 to 38.6 ppm. At ff_hot the envelope zero at k_s + 2 fell from 205.4 to 187.3 mV, envelope_decay rose from 1.54% to 3.36%, the model's fit residual rose from 4.1% to 16.4% of Rm and model_agreement from 4.73% to 9.74%, and bias_resistor fell from 86.4 to 69.0 GOhm. The other rows were met, and those that moved by more than 1% were bias_resistor at tt and ss_cold (316.6 and 331.1 GOhm, the simulator's floor with two more junction paths, against 610.1 and 662.2), envelope_decay at tt and ss_cold (1.59% and 1.37% against 1.95% and 1.76%), model_agreement at tt and ss_cold (0.33% and 1.03% against 3.82% and 2.60%) and t_ok_stretch (192.8, 214.9 and 173.8 ms against 190.8, 212.8 and 180.7). The top bench was then run at ff_hot and tt with its measures extended by hand (not committed) to print the extremes of XOUT and of XIN - XOUT and the mean of VS over 4 to 5 ms. At the top code XOUT swings nearly rail to rail. With one well on XIN, at ff_hot, the XOUT mean sits at 0.61 V against an XIN mean of 0.29 V, XOUT spans 0.10 to 0.86 V under a VS of 0.86 V, and XIN - XOUT spans -0.79 to +0.35 V, so the one-way junction has pumped the XOUT mean up until it conducts only at +0.35 V. With the wells crossed the two means are equal (0.39 and 0.40 V), XOUT reaches 0 V, so the NMOS leaves saturation at the bottom of the swing, and XIN - XOUT spans -0.60 to +0.59 V, where both junctions conduct. A third variant on the schematic, both devices in one p-well tied to their middle node, left the XOUT mean 123 mV (tt) and 23 mV (ff_hot) below the XIN mean, XOUT again reached 0 V, and the frequency errors were 40.8 and 67.0 ppm, against 26.6 ppm for one well on XIN on the schematic at ff_hot. So at the top code the swing is clipped at XOUT, and where the XOUT mean sits sets the clipping and the frequency pull. The junction that pumps the XOUT mean up helps the top code and harms the locked code. The envelope model has no term for the clipping, so a fix must either keep the top code's XOUT swing inside both devices' saturation or be carried into the model and the top bench.
 

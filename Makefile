@@ -7,7 +7,7 @@ MODEL := build/model/xo_envelope.osdi
 
 .PHONY: all cosim model test signoff layout flow reset-ringing crossings threshold-300 settle-long mean-lag code-step noise clean
 
-all: cosim
+all: cosim model layout
 	$(SIGNOFF) sim signoff/xo32k.toml top --corner tt
 
 cosim: $(COSIM)

@@ -3,7 +3,7 @@
 import concurrent.futures
 import sys
 
-from xo32k.spice import Corner
+from xo32k.spice import Corner, workers
 from xo32k.transistor import calibration_point, core_bias, envelope
 
 GROW_AMPLITUDE = 0.050
@@ -21,7 +21,7 @@ def main():
 
     code = min(k_s + 2, 31)
     bias = core_bias(corner, code)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers(2)) as pool:
         growing = pool.submit(envelope, corner, code, GROW_AMPLITUDE, bias, "grow")
         decaying = pool.submit(envelope, corner, code, DECAY_AMPLITUDE, bias, "decay")
         (grow, grow_loss), (decay, decay_loss) = growing.result(), decaying.result()

@@ -4,7 +4,7 @@ import concurrent.futures
 import sys
 
 from xo32k import fit, physics
-from xo32k.spice import Corner, SimulationError, need, render, run, values
+from xo32k.spice import Corner, SimulationError, need, render, run, values, workers
 from xo32k.transistor import AMPLITUDES, calibration_point, core_bias, envelope, locked_current, mean_time_constant, trip_amplitude
 
 LOCK_OFFSET = 2
@@ -35,7 +35,7 @@ def main():
     corner = Corner.from_environment()
 
     # transistor runs, the slowest ones beside the chain that needs k_s
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers(4)) as pool:
         tripping = pool.submit(trip_amplitude, corner)
         a_th, predicted, k_s, changes, splits = calibration_point(corner)
         target = min(k_s + LOCK_OFFSET, TOP_CODE)

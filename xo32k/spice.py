@@ -43,6 +43,11 @@ class Corner:
             raise SimulationError(f"{missing} is not set: run this through signoff, or set the SIGNOFF_ variables") from None
 
 
+def workers(most):
+    """Threads for side-by-side runs: no more than the cores this process may use."""
+    return max(1, min(most, len(os.sched_getaffinity(0))))
+
+
 def run(corner, name, body, kit=True):
     """Run one deck in the corner's folder and return its log. Any ngspice error raises.
 

@@ -25,14 +25,16 @@ xlogic clk rst_n amp_raw det_en d0 d1 d2 d3 d4 amp_ok locked fail clk_en xo_logi
 cload clk_out 0 50f
 
 .control
-save v(xin) v(clk_out) v(amp_ok) v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4)
-tran 50n 6m 0 50n
-wrdata startup.txt v(amp_ok) v(clk_out) v(xin) v(vdd)
+save v(amp_ok) v(clk_out) v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) l.xcrystal.lm#branch v(xcrystal.m2) v(xout)
 
-* dac code held after reset, read at both envelope windows
+* a start-up that ends after 2 ms prints no figure and fails
+tran 200n 2m 0 200n
+
+* dac code and the crystal's motional arm for the drive figure
 let level = vecmax(v(vdd))
 let code = (16*v(d4) + 8*v(d3) + 4*v(d2) + 2*v(d1) + v(d0)) / level
-meas tran code_early find code at=1.75m
-meas tran code_late find code at=5.75m
+let motional = l.xcrystal.lm#branch
+let cm_voltage = v(xcrystal.m2) - v(xout)
+wrdata startup.txt v(amp_ok) v(clk_out) v(vdd) code motional cm_voltage
 .endc
 .end

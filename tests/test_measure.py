@@ -151,3 +151,55 @@ def test_cycle_means_of_a_flat_record_fail():
     time = np.linspace(0, 1e-3, 100)
     with pytest.raises(MeasureError):
         measure.cycle_means(time, np.full(100, 0.4))
+
+
+def motional_arm(drive, ripple=0.0, points=300, cycles=70):
+    # L i^2 / 2 + C v^2 / 2 grows as exp(2 sigma t), and drive = 1 + 2 sigma L / R
+    inductance, capacitance, resistance = 6.94e3, 3.4e-15, 70e3
+    omega = 1 / math.sqrt(inductance * capacitance)
+    sigma = (drive - 1) * resistance / (2 * inductance)
+    time = np.arange(cycles * points) * 2 * math.pi / (omega * points)
+    current = 0.85e-6 * np.exp(sigma * time) * np.sin(omega * time + 0.3)
+    voltage = -(1 + ripple) * 0.85e-6 * math.sqrt(inductance / capacitance) * np.exp(sigma * time) * np.cos(omega * time + 0.3)
+    return time, current, voltage, inductance, capacitance, resistance
+
+
+WINDOWS = ((0.3e-3, 0.6e-3), (1.5e-3, 1.8e-3))
+
+
+@pytest.mark.parametrize("drive", [0.0, 1.0, 2.5, 4.6])
+def test_motional_drive_of_a_known_arm(drive):
+    arm = motional_arm(drive)
+    result, early, late = measure.motional_drive(*arm, *WINDOWS)
+    assert result == pytest.approx(drive, abs=2e-3)
+    assert early == pytest.approx(0.5 * 6.94e3 * 0.85e-6 ** 2 * math.exp((drive - 1) * 70e3 / 6.94e3 * 0.45e-3), rel=2e-3)
+    assert late / early == pytest.approx(math.exp((drive - 1) * 70e3 / 6.94e3 * 1.2e-3), rel=2e-3)
+
+
+def test_motional_drive_averages_the_ripple_within_a_cycle():
+    arm = motional_arm(1.5, ripple=0.02)
+    assert measure.motional_drive(*arm, *WINDOWS)[0] == pytest.approx(1.5, abs=2e-3)
+
+
+def test_motional_drive_tells_decay_from_growth():
+    decaying = measure.motional_drive(*motional_arm(0.0), *WINDOWS)[0]
+    growing = measure.motional_drive(*motional_arm(2.0), *WINDOWS)[0]
+    assert decaying < 0.01 and growing > 1.99
+
+
+def test_motional_drive_of_a_bad_record_fails():
+    time, current, voltage, *arm = motional_arm(2.0)
+    with pytest.raises(MeasureError):
+        measure.motional_drive(time, current, voltage, *arm, (0.3e-3, 0.6e-3), (1.9e-3, 2.5e-3))
+    with pytest.raises(MeasureError):
+        measure.motional_drive(time, current, voltage, *arm, WINDOWS[1], WINDOWS[0])
+    with pytest.raises(MeasureError):
+        measure.motional_drive(time, current, voltage, *arm, (0.3e-3, 0.33e-3), WINDOWS[1])
+    with pytest.raises(MeasureError):
+        measure.motional_drive(time, np.zeros_like(current), voltage, *arm, *WINDOWS)
+    garbled = current.copy()
+    garbled[5000] = math.nan
+    with pytest.raises(MeasureError):
+        measure.motional_drive(time, garbled, voltage, *arm, *WINDOWS)
+    with pytest.raises(MeasureError):
+        measure.motional_drive(time, current, voltage[:-10], *arm, *WINDOWS)

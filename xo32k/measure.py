@@ -133,6 +133,43 @@ def envelope_change_pct(time, value, cycles=400, skip=20):
     return 100.0 * math.expm1(slope * cycles * period)
 
 
+def motional_energy(time, current, voltage, inductance, capacitance, start, end):
+    """(centre time, mean energy) of a motional arm over the whole cycles of its current within [start, end].
+
+    current is the arm's inductor current and voltage the one across its capacitor.
+    """
+    time, current = _check(time, current)
+    time, voltage = _check(time, voltage)
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"the window {start:.6g} s to {end:.6g} s is not inside the record")
+    edges = crossings(time, current, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= end)]
+    if edges.size < 3:
+        raise MeasureError(f"fewer than two whole cycles from {start:.6g} s to {end:.6g} s")
+    first, last = float(edges[0]), float(edges[-1])
+    inside = (time > first) & (time < last)
+    points = np.concatenate(([first], time[inside], [last]))
+    energy = 0.5 * inductance * np.interp(points, time, current) ** 2 \
+        + 0.5 * capacitance * np.interp(points, time, voltage) ** 2
+    mean = float(np.trapezoid(energy, points) / (last - first))
+    if not mean > 0:
+        raise MeasureError("the motional energy is zero")
+    return 0.5 * (first + last), mean
+
+
+def motional_drive(time, current, voltage, inductance, capacitance, resistance, early, late):
+    """Drive ratio 1 + (L / R) d ln E / dt of a motional arm between two windows, with E in both.
+
+    A crystal left alone reads 0, a settled oscillator 1 and a growing one more.
+    """
+    if not early[1] <= late[0]:
+        raise MeasureError("the early window must end before the late one starts")
+    early_time, early_energy = motional_energy(time, current, voltage, inductance, capacitance, *early)
+    late_time, late_energy = motional_energy(time, current, voltage, inductance, capacitance, *late)
+    rate = math.log(late_energy / early_energy) / (late_time - early_time)
+    return 1 + inductance / resistance * rate, early_energy, late_energy
+
+
 def first_lasting(time, value, level):
     """Time at which value rises through level for the last time, so that it stays above it to the end."""
     time, value = _check(time, value)
@@ -144,15 +181,6 @@ def first_lasting(time, value, level):
     last = below[-1]
     share = (level - value[last]) / (value[last + 1] - value[last])
     return float(time[last] + share * (time[last + 1] - time[last]))
-
-
-def swing(time, value, start, end):
-    """Peak-to-peak value within [start, end]."""
-    time, value = _check(time, value)
-    inside = value[(time >= start) & (time <= end)]
-    if inside.size < 3:
-        raise MeasureError(f"the record holds {inside.size} points from {start:.6g} s to {end:.6g} s")
-    return float(inside.max() - inside.min())
 
 
 def level_crossing(values, results, level):

@@ -4,10 +4,14 @@ import os
 import sys
 from pathlib import Path
 
-from xo32k.measure import MeasureError, crossings, duty_cycles, first_lasting, read_wrdata, swing
+import numpy as np
 
-EARLY = (1.5e-3, 2.0e-3)
-LATE = (5.5e-3, 6.0e-3)
+from xo32k import physics
+from xo32k.measure import MeasureError, crossings, duty_cycles, first_lasting, motional_drive, read_wrdata
+
+# eight crystal cycles each, after the preset kick at 1.01 ms and before the run ends at 2 ms
+EARLY = (1.10e-3, 1.35e-3)
+LATE = (1.70e-3, 1.95e-3)
 
 
 def ready_time(time, amp_ok, clock, level, periods=16, low=0.4, high=0.6):
@@ -27,14 +31,15 @@ def ready_time(time, amp_ok, clock, level, periods=16, low=0.4, high=0.6):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    time, amp_ok, clock, xin, supply = read_wrdata(folder / "startup.txt", 4)
-    early, late = swing(time, xin, *EARLY), swing(time, xin, *LATE)
-    growth = late / early
-    print(f"envelope_early_mv = {early / 2 * 1e3:.3f}")
-    print(f"envelope_late_mv = {late / 2 * 1e3:.3f}")
-    print(f"growth = {growth:.6f}")
-    if growth <= 1:
-        print("no start-up time: the XIN envelope did not grow after reset")
+    time, amp_ok, clock, supply, code, current, voltage = read_wrdata(folder / "startup.txt", 6)
+    drive, early, late = motional_drive(time, current, voltage, physics.LM, physics.CM, physics.RM, EARLY, LATE)
+    print(f"energy_early_nj = {early * 1e9:.6f}")
+    print(f"energy_late_nj = {late * 1e9:.6f}")
+    print(f"drive = {drive:.4f}")
+    print(f"code_early = {float(np.interp(sum(EARLY) / 2, time, code)):.2f}")
+    print(f"code_late = {float(np.interp(sum(LATE) / 2, time, code)):.2f}")
+    if drive <= 1:
+        print("no start-up time: the core does not drive the crystal after reset")
         return 0
     print(f"ready_ms = {ready_time(time, amp_ok, clock, float(supply[-1])) * 1e3:.4f}")
     return 0

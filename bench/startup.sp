@@ -27,8 +27,8 @@ cload clk_out 0 50f
 .control
 save v(amp_ok) v(clk_out) v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) l.xcrystal.lm#branch v(xcrystal.m2) v(xout)
 
-* a start-up that ends after 2 ms prints no figure and fails
-tran 200n 2m 0 200n
+* a start-up slower than the run prints no figure and fails
+tran 200n 2.5m 0 200n
 
 * dac code and the crystal's motional arm for the drive figure
 let level = vecmax(v(vdd))

@@ -9,7 +9,7 @@ import numpy as np
 from xo32k import physics
 from xo32k.measure import MeasureError, crossings, duty_cycles, first_lasting, motional_drive, read_wrdata
 
-# eight crystal cycles each, after the preset kick at 1.01 ms and before the run ends at 2 ms
+# eight crystal cycles each, after the preset kick at 1.01 ms
 EARLY = (1.10e-3, 1.35e-3)
 LATE = (1.70e-3, 1.95e-3)
 

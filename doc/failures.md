@@ -106,7 +106,7 @@ The crystal model's preset and balancing current pulses had a period of 1 s, so 
 
 One `.ci/run` of commit 57cc092 on another machine printed growth but no ready_ms for the startup bench at ss_cold, so the startup post-processing found the XIN envelope no larger at 5.5 to 6 ms than at 1.5 to 2 ms. The same commit passed `.ci/run` here, and thirteen runs of the same ss_cold deck here all gave growth = 1.0757 (the two made through `signoff sim` also printed ready_ms = 1.6301). Besides the unchanged deck, they ran with gmin at 1e-13, with reltol at 8e-5, with a 40 ns step limit, with the kick, the clock phase or the supply ramp moved by a few microseconds, from a long path, with an empty environment, and with glibc's AVX2 and FMA code paths turned off. The cause was not found. The startup deck now also prints the DAC code at both envelope windows (code_early, code_late) and the post-processing prints both envelope amplitudes, and `.ci/run` prints those figures of every corner when the check fails, so that a repeat shows which part of the start-up went wrong.
 
-Comparing two windows of a nearly settled envelope was fragile, and it was what made the run 6 ms long. The startup bench now reads the drive ratio 1 + (Lm / Rm) d ln E / dt from the crystal's mean motional energy E over eight cycles at 1.10 to 1.35 ms and at 1.70 to 1.95 ms, and prints ready_ms only when the drive exceeds 1. At ss_cold, where the old envelope grew by 7.6%, the drive reads 3.4, while a copy of the deck with the core's DAC held at code 0 reads 0.003 at tt and 0.001 at ss_cold and prints no ready_ms. The run now ends at 2 ms.
+Comparing two windows of a nearly settled envelope was fragile, and it was what made the run 6 ms long. The startup bench now reads the drive ratio 1 + (Lm / Rm) d ln E / dt from the crystal's mean motional energy E over eight cycles at 1.10 to 1.35 ms and at 1.70 to 1.95 ms, and prints ready_ms only when the drive exceeds 1. At ss_cold, where the old envelope grew by 7.6%, the drive reads 3.4, while a copy of the deck with the core's DAC held at code 0 reads 0.003 at tt and 0.001 at ss_cold and prints no ready_ms. The run now ends at 2.5 ms.
 
 ## Crossed reset-switch wells (attempt 1 at the XOUT mean, not adopted)
 

@@ -30,14 +30,26 @@ rxin drive xin 10k
 cxin xin 0 22p
 
 * reference and clock
-* The clock is stopped while the detector settles, only to save time. The comparator then
-* sits in precharge and holds its latch, and its gates load vdet and vrep as in operation.
+* Each burst has its own clock source, pulsing only within that burst, and the sources are in
+* series. A gated free-running clock would still set breakpoints at every edge while the detector
+* settles. Between bursts the comparator sits in precharge and holds its latch, and its gates
+* load vdet and vrep as in operation.
 vreference reference 0 60m
 rreference reference vref 100k
-vclock clock 0 pulse(0 {vdd} {0.25/fclk} 5n 5n {0.5/fclk - 5n} {1/fclk})
-vgate gate 0 0
-bgate clock_gated 0 v = v(clock)*v(gate)
-rclock clock_gated clk 1k
+vclock0 clock1 0 0
+vclock1 clock2 clock1 0
+vclock2 clock3 clock2 0
+vclock3 clock4 clock3 0
+vclock4 clock5 clock4 0
+vclock5 clock6 clock5 0
+vclock6 clock7 clock6 0
+vclock7 clock8 clock7 0
+vclock8 clock9 clock8 0
+vclock9 clock10 clock9 0
+vclock10 clock11 clock10 0
+vclock11 clock12 clock11 0
+vclock12 clock clock12 0
+rclock clock clk 1k
 
 * detector and comparator
 xdetector vdd 0 vbp xin rst_n vdd vdet vrep amp_det
@@ -48,9 +60,6 @@ cload amp_ok 0 5f
 save v(amp_ok) v(vdd) v(core_xin)
 let period = 1/2048
 let rcgain = 1/sqrt(1 + (2*pi*34816*10k*22p)^2)
-
-* settling before each burst, in periods, for the step that bisection takes there
-compose settle values 10 10 10 7 6 5 4 3 2
 
 * xin mean at the trip amplitude: the core's own operating point, lowered by n UT ln I0(A / n UT)
 * with n UT from a halving of the core current and A near 110 mV
@@ -74,49 +83,79 @@ let xin_mean = xin_code7 - slope * ln(bessel)
 let slope_mv = slope * 1000
 print xin_code7 slope_mv xin_mean
 alter vmean dc=$&xin_mean
+let supply = v(vdd)
+set supply = "$&supply"
 setplot const
+
+* settling in periods and decisions in each burst, nine bisection steps and four confirmation slots
+* A fail on 4 phases is final, while a pass holds only once all 16 phases pass, so the wide steps
+* decide on every fourth phase. A high end left by such a step is confirmed on 16 phases after the
+* bisection, stepping up the 0.47 mV grid while it fails.
+compose settle values 10 10 10 7 6 5 4 3 2 3 3 3 3
+compose phases values 4 4 4 4 4 4 16 16 16 16 16 16 16
+let cycle = 1/32768
+let level = $supply
+let burst = vector(13)
+let time_now = period
+let slot = 0
+while slot < 13
+  let burst[slot] = time_now + settle[slot]*period
+  let time_now = burst[slot] + period
+  let start = burst[slot] + 0.25*cycle
+  let spacing = 16/phases[slot]*cycle
+  let width = 0.5*cycle - 5n
+  let count = phases[slot]
+  set source = vclock$&slot
+  alter $source pulse = [ 0 $&level $&start 5n 5n $&width $&spacing $&count ]
+  let slot = slot + 1
+end
 
 * reset with xin at its dc point
 let tstop = period
 stop when time = $&tstop
-tran 0.1u 40m 0 1u
+tran 0.1u 45m 0 1u
 
 * bisection from 10 to 250 mV peak, so that a trip far from A_th is still found
 let low = 0.01
 let high = 0.25
-let step = 0
-while step < 9
-  let amplitude = (low + high)/2
+let confirmed = 1
+let slot = 0
+while slot < 13
+  if slot > 8 and confirmed eq 1
+    break
+  end
+  if slot > 8
+    let amplitude = high
+  else
+    let amplitude = (low + high)/2
+  end
   alter vamplitude dc=$&amplitude
-  let tstop = tstop + settle[step]*period
+  let tstop = burst[slot] + period
   stop when time = $&tstop
   resume
-
-  alter vgate dc=1
-  let tburst = tstop
-  let tstop = tstop + period
-  stop when time = $&tstop
-  resume
-  alter vgate dc=0
 
   * every decision of the burst must be high, from the first decision on
-  let window = time gt (tburst + 0.25/32768 + 12u)
+  let window = (time gt (burst[slot] + 0.25*cycle + 12u)) and (time le tstop)
   let least = vecmin(v(amp_ok)*window + 10*(1 - window))
   let level = vecmax(v(vdd))
   if least > 0.5*level
     let high = amplitude
+    let confirmed = phases[slot] eq 16
   else
     let low = amplitude
+    if slot > 8
+      let high = amplitude + 0.24/512
+    end
   end
-  let step = step + 1
+  let slot = slot + 1
 end
 
 * a comparator that never flips in the range has no threshold
-if low gt 0.011 and high lt 0.249
+if confirmed eq 1 and low gt 0.011 and high lt 0.249
   let threshold_mv = high*rcgain*1000
   print threshold_mv
 else
-  echo "no threshold: amp_ok did not flip between 10 and 250 mV peak"
+  echo "no threshold: amp_ok did not flip between 10 and 250 mV peak on all 16 phases"
 end
 .endc
 

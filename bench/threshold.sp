@@ -30,10 +30,10 @@ rxin drive xin 10k
 cxin xin 0 22p
 
 * reference and clock
-* Each burst has its own clock source, pulsing only within that burst, and the sources are in
-* series. A gated free-running clock would still set breakpoints at every edge while the detector
-* settles. Between bursts the comparator sits in precharge and holds its latch, and its gates
-* load vdet and vrep as in operation.
+* Each bisection step has its own clock source, which pulses only within that step's burst, and
+* the sources are in series. A gated free-running clock would still set breakpoints at every edge
+* while the detector settles. Between bursts the comparator sits in precharge and holds its latch,
+* and its gates load vdet and vrep as in operation.
 vreference reference 0 60m
 rreference reference vref 100k
 vclock0 clock1 0 0
@@ -44,11 +44,7 @@ vclock4 clock5 clock4 0
 vclock5 clock6 clock5 0
 vclock6 clock7 clock6 0
 vclock7 clock8 clock7 0
-vclock8 clock9 clock8 0
-vclock9 clock10 clock9 0
-vclock10 clock11 clock10 0
-vclock11 clock12 clock11 0
-vclock12 clock clock12 0
+vclock8 clock clock8 0
 rclock clock clk 1k
 
 * detector and comparator
@@ -87,75 +83,77 @@ let supply = v(vdd)
 set supply = "$&supply"
 setplot const
 
-* settling in periods and decisions in each burst, nine bisection steps and four confirmation slots
-* A fail on 4 phases is final, while a pass holds only once all 16 phases pass, so the wide steps
-* decide on every fourth phase. A high end left by such a step is confirmed on 16 phases after the
-* bisection, stepping up the 0.47 mV grid while it fails.
-compose settle values 10 10 10 7 6 5 4 3 2 3 3 3 3
-compose phases values 4 4 4 4 4 4 16 16 16 16 16 16 16
+* settling before each burst, in periods, for the step that bisection takes there
+compose settle values 10 10 10 7 6 5 4 3 2
 let cycle = 1/32768
 let level = $supply
-let burst = vector(13)
+let width = 0.5*cycle - 5n
+let burst = vector(9)
 let time_now = period
-let slot = 0
-while slot < 13
-  let burst[slot] = time_now + settle[slot]*period
-  let time_now = burst[slot] + period
-  let start = burst[slot] + 0.25*cycle
-  let spacing = 16/phases[slot]*cycle
-  let width = 0.5*cycle - 5n
-  let count = phases[slot]
-  set source = vclock$&slot
-  alter $source pulse = [ 0 $&level $&start 5n 5n $&width $&spacing $&count ]
-  let slot = slot + 1
+let step = 0
+while step < 9
+  let burst[step] = time_now + settle[step]*period
+  let time_now = burst[step] + period
+  let start = burst[step] + 0.25*cycle
+  set source = vclock$&step
+  alter $source pulse = [ 0 $&level $&start 5n 5n $&width $&cycle 16 ]
+  let step = step + 1
 end
 
 * reset with xin at its dc point
 let tstop = period
 stop when time = $&tstop
-tran 0.1u 45m 0 1u
+tran 0.1u 40m 0 1u
 
 * bisection from 10 to 250 mV peak, so that a trip far from A_th is still found
 let low = 0.01
 let high = 0.25
-let confirmed = 1
-let slot = 0
-while slot < 13
-  if slot > 8 and confirmed eq 1
-    break
-  end
-  if slot > 8
-    let amplitude = high
-  else
-    let amplitude = (low + high)/2
-  end
+let step = 0
+while step < 9
+  let amplitude = (low + high)/2
   alter vamplitude dc=$&amplitude
-  let tstop = burst[slot] + period
-  stop when time = $&tstop
-  resume
+  let tstop = burst[step] + period
+  let first = burst[step] + 0.25*cycle + 12u
+  let level = vecmax(v(vdd))
 
   * every decision of the burst must be high, from the first decision on
-  let window = (time gt (burst[slot] + 0.25*cycle + 12u)) and (time le tstop)
-  let least = vecmin(v(amp_ok)*window + 10*(1 - window))
-  let level = vecmax(v(vdd))
-  if least > 0.5*level
-    let high = amplitude
-    let confirmed = phases[slot] eq 16
-  else
-    let low = amplitude
-    if slot > 8
-      let high = amplitude + 0.24/512
+  * The burst is read after every cycle. Once a decision is low the step has failed, so the
+  * clock stops after that cycle while the detector runs on to the end of the period.
+  let decisions = 1
+  let least = level
+  while decisions < 17
+    let tcheck = burst[step] + decisions*cycle
+    stop when time = $&tcheck
+    resume
+    let window = time gt first
+    let least = vecmin(v(amp_ok)*window + 10*(1 - window))
+    if least < 0.5*level
+      if decisions < 16
+        let start = burst[step] + 0.25*cycle
+        set source = vclock$&step
+        alter $source pulse = [ 0 $&level $&start 5n 5n $&width $&cycle $&decisions ]
+        stop when time = $&tstop
+        resume
+      end
+      let decisions = 17
+    else
+      let decisions = decisions + 1
     end
   end
-  let slot = slot + 1
+  if least > 0.5*level
+    let high = amplitude
+  else
+    let low = amplitude
+  end
+  let step = step + 1
 end
 
 * a comparator that never flips in the range has no threshold
-if confirmed eq 1 and low gt 0.011 and high lt 0.249
+if low gt 0.011 and high lt 0.249
   let threshold_mv = high*rcgain*1000
   print threshold_mv
 else
-  echo "no threshold: amp_ok did not flip between 10 and 250 mV peak on all 16 phases"
+  echo "no threshold: amp_ok did not flip between 10 and 250 mV peak"
 end
 .endc
 

@@ -115,6 +115,6 @@ Bench settle_long was cut to 0.5 s and run at code 8 with `signoff sim signoff/x
 The `.ci/run` of that branch on a clean clone ended SIGNOFF FAIL on row main at ff_hot. On the top bench at the top code the XIN envelope stayed at about 186 mV peak from 1.5 to 5 ms (growth 0.996), so no frequency was printed, and XIN ran 72.5 ppm high. At tt the frequency error rose from 14.6 to 38.6 ppm. At ff_hot the envelope zero at k_s + 2 fell from 205.4 to 187.3 mV, envelope_decay rose from 1.54% to 3.36%, the model's fit residual rose from 4.1% to 16.4% of Rm and model_agreement from 4.73% to 9.74%, and bias_resistor fell from 86.4 to 69.0 GOhm. The other rows were met, and those that moved by more than 1% were bias_resistor at tt and ss_cold (316.6 and 331.1 GOhm, the simulator's floor with two more junction paths, against 610.1 and 662.2), envelope_decay at tt and ss_cold (1.59% and 1.37% against 1.95% and 1.76%), model_agreement at tt and ss_cold (0.33% and 1.03% against 3.82% and 2.60%) and t_ok_stretch (192.8, 214.9 and 173.8 ms against 190.8, 212.8 and 180.7). The top bench was then run at ff_hot and tt with its measures extended by hand (not committed) to print the extremes of XOUT and of XIN - XOUT and the mean of VS over 4 to 5 ms. At the top code XOUT swings nearly rail to rail. With one well on XIN, at ff_hot, the XOUT mean sits at 0.61 V against an XIN mean of 0.29 V, XOUT spans 0.10 to 0.86 V under a VS of 0.86 V, and XIN - XOUT spans -0.79 to +0.35 V, so the one-way junction has pumped the XOUT mean up until it conducts only at +0.35 V. With the wells crossed the two means are equal (0.39 and 0.40 V), XOUT reaches 0 V, so the NMOS leaves saturation at the bottom of the swing, and XIN - XOUT spans -0.60 to +0.59 V, where both junctions conduct. A third variant on the schematic, both devices in one p-well tied to their middle node, left the XOUT mean 123 mV (tt) and 23 mV (ff_hot) below the XIN mean, XOUT again reached 0 V, and the frequency errors were 40.8 and 67.0 ppm, against 26.6 ppm for one well on XIN on the schematic at ff_hot. So at the top code the swing is clipped at XOUT, and where the XOUT mean sits sets the clipping and the frequency pull. The junction that pumps the XOUT mean up helps the top code and harms the locked code. The envelope model has no term for the clipping, so a fix must either keep the top code's XOUT swing inside both devices' saturation or be carried into the model and the top bench.
 
 
-## Threshold deck cut by its step limit and its mismatch draws (attempts not adopted)
+## Threshold deck cuts that moved the figure (attempts not adopted)
 
-The threshold deck's CPU was cut by giving every burst its own clock source, so that the clock sets no breakpoints while the detector settles, and by deciding the six wide bisection steps on 4 of the 16 phases. Two further cuts were tried on the nominal tt run and not kept. A 3 us step limit in place of 1 us moved the trip from 112.53 to 113.46 mV, because the comparator's input split at the decisions moved by 0.15 to 1 mV, so the deck keeps 1 us. Taking the core's operating point in a separate deck and leaving the core out of the transient changes every mismatch sample, because ngspice draws the kit's mismatch in the order in which it expands the instances, so the detector and comparator of sample N no longer match those of the earlier deck. A stand-in subcircuit that draws as many numbers as the core did not restore the draws. `.option bypass=1` took more iterations and moved the split by millivolts.
+The threshold deck was made cheaper by giving each bisection step a clock source of its own that pulses only in its burst, so that no clock breakpoints fall in the settling periods, and by stopping a burst's clock after its first low decision. Four other cuts were tried at tt and not kept. Deciding the six wide steps on every fourth phase and confirming the high end on 16 phases afterwards read mismatch sample 3 at 115.34 mV against 114.87 mV, because the trip lay within a few tens of microvolts of the step-3 amplitude and the confirmation burst came after another history than step 3 did. The sparse bursts also lowered the comparator's reference split by about 0.2 mV from the second decision on, since the reference followers recover between decisions. A 3 us step limit in place of 1 us moved the nominal trip from 112.53 to 113.46 mV, `.option bypass=1` moved the comparator's input split by millivolts, and leaving the core out of the transient (its operating point taken in a separate deck) changes every mismatch sample, because ngspice draws the kit's mismatch in the order in which it expands the instances.

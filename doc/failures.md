@@ -117,6 +117,6 @@ The `.ci/run` of that branch on a clean clone ended SIGNOFF FAIL on row main at 
 
 ## Threshold deck cuts that moved the figure (attempts not adopted)
 
-The threshold deck was made cheaper by giving each bisection step a clock source of its own that pulses only in its burst, so that no clock breakpoints fall in the settling periods, and by stopping a burst's clock after a low first decision. Without those breakpoints VDET settles about 0.02 mV higher, and 11 of 30 mismatch samples at tt and the nominal ss_cold trip moved by one 0.47 mV grid step (8 up, 3 down), while the sigma went from 3.96 to 4.03 mV.
+The threshold deck was made cheaper by giving each bisection step a clock source of its own that pulses only in its burst, so that no clock breakpoints fall in the settling periods, and by stopping a burst's clock after a low first decision. VDET then settles about 0.02 mV higher than in the earlier deck, and 11 of 30 mismatch samples at tt and the nominal ss_cold trip moved by one 0.47 mV grid step (8 up, 3 down), while the sigma went from 3.96 to 4.03 mV.
 
 Four further cuts were tried at tt and not kept. Deciding the six wide steps on every fourth phase, with the high end confirmed on 16 phases afterwards, read sample 3 at 115.34 mV against 114.87 mV, because the confirmation burst followed another history than step 3 and the trip lay within tens of microvolts of that step's amplitude. A 3 us step limit in place of 1 us moved the nominal trip from 112.53 to 113.46 mV. `.option bypass=1` took more iterations and moved the comparator's input split by millivolts. Leaving the core out of the transient changes every mismatch sample, because ngspice draws the kit's mismatch in the order in which it expands the instances.

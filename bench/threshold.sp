@@ -30,14 +30,22 @@ rxin drive xin 10k
 cxin xin 0 22p
 
 * reference and clock
-* The clock is stopped while the detector settles, only to save time. The comparator then
-* sits in precharge and holds its latch, and its gates load vdet and vrep as in operation.
+* Each bisection step has its own clock source, which pulses only within that step's burst, and
+* the sources are in series. A gated free-running clock would still set breakpoints at every edge
+* while the detector settles. Between bursts the comparator sits in precharge and holds its latch,
+* and its gates load vdet and vrep as in operation.
 vreference reference 0 60m
 rreference reference vref 100k
-vclock clock 0 pulse(0 {vdd} {0.25/fclk} 5n 5n {0.5/fclk - 5n} {1/fclk})
-vgate gate 0 0
-bgate clock_gated 0 v = v(clock)*v(gate)
-rclock clock_gated clk 1k
+vclock0 clock1 0 0
+vclock1 clock2 clock1 0
+vclock2 clock3 clock2 0
+vclock3 clock4 clock3 0
+vclock4 clock5 clock4 0
+vclock5 clock6 clock5 0
+vclock6 clock7 clock6 0
+vclock7 clock8 clock7 0
+vclock8 clock clock8 0
+rclock clock clk 1k
 
 * detector and comparator
 xdetector vdd 0 vbp xin rst_n vdd vdet vrep amp_det
@@ -48,9 +56,6 @@ cload amp_ok 0 5f
 save v(amp_ok) v(vdd) v(core_xin)
 let period = 1/2048
 let rcgain = 1/sqrt(1 + (2*pi*34816*10k*22p)^2)
-
-* settling before each burst, in periods, for the step that bisection takes there
-compose settle values 10 10 10 7 6 5 4 3 2
 
 * xin mean at the trip amplitude: the core's own operating point, lowered by n UT ln I0(A / n UT)
 * with n UT from a halving of the core current and A near 110 mV
@@ -74,7 +79,26 @@ let xin_mean = xin_code7 - slope * ln(bessel)
 let slope_mv = slope * 1000
 print xin_code7 slope_mv xin_mean
 alter vmean dc=$&xin_mean
+let supply = v(vdd)
+set supply = "$&supply"
 setplot const
+
+* settling before each burst, in periods, for the step that bisection takes there
+compose settle values 10 10 10 7 6 5 4 3 2
+let cycle = 1/32768
+let level = $supply
+let width = 0.5*cycle - 5n
+let burst = vector(9)
+let time_now = period
+let step = 0
+while step < 9
+  let burst[step] = time_now + settle[step]*period
+  let time_now = burst[step] + period
+  let start = burst[step] + 0.25*cycle
+  set source = vclock$&step
+  alter $source pulse = [ 0 $&level $&start 5n 5n $&width $&cycle 16 ]
+  let step = step + 1
+end
 
 * reset with xin at its dc point
 let tstop = period
@@ -88,21 +112,34 @@ let step = 0
 while step < 9
   let amplitude = (low + high)/2
   alter vamplitude dc=$&amplitude
-  let tstop = tstop + settle[step]*period
-  stop when time = $&tstop
-  resume
-
-  alter vgate dc=1
-  let tburst = tstop
-  let tstop = tstop + period
-  stop when time = $&tstop
-  resume
-  alter vgate dc=0
+  let tstop = burst[step] + period
+  let first = burst[step] + 0.25*cycle + 12u
+  let level = vecmax(v(vdd))
 
   * every decision of the burst must be high, from the first decision on
-  let window = time gt (tburst + 0.25/32768 + 12u)
-  let least = vecmin(v(amp_ok)*window + 10*(1 - window))
-  let level = vecmax(v(vdd))
+  * The burst is read after every cycle. Once a decision is low the step has failed, so the
+  * clock stops after that cycle while the detector runs on to the end of the period.
+  let decisions = 1
+  let least = level
+  while decisions < 17
+    let tcheck = burst[step] + decisions*cycle
+    stop when time = $&tcheck
+    resume
+    let window = time gt first
+    let least = vecmin(v(amp_ok)*window + 10*(1 - window))
+    if least < 0.5*level
+      if decisions < 16
+        let start = burst[step] + 0.25*cycle
+        set source = vclock$&step
+        alter $source pulse = [ 0 $&level $&start 5n 5n $&width $&cycle $&decisions ]
+        stop when time = $&tstop
+        resume
+      end
+      let decisions = 17
+    else
+      let decisions = decisions + 1
+    end
+  end
   if least > 0.5*level
     let high = amplitude
   else

@@ -14,16 +14,11 @@ xbias vdd 0 vbp bias_ref
 vreset reset 0 pwl(0 0 {1/2048} 0 {1/2048 + 10n} {vdd})
 rreset reset rst_n 1k
 
-* core at code 7, near k_s at every corner, for the xin mean of the macro
-vcore_supply core_supply 0 {vdd}
-icore_bias core_bias 0 15n
-xcore core_supply 0 core_bias core_xin core_xout core_vbp core_supply code0 code1 code2 0 0 xo_core
-vcode0 code0 0 {vdd}
-vcode1 code1 0 {vdd}
-vcode2 code2 0 {vdd}
+* xin mean of the macro at the trip amplitude, from the core's own bias in a deck of its own
+.param xin_mean=0.36
 
-* xin through the crystal pin load, mean and amplitude set between runs by alter
-vmean mean 0 0.45
+* xin through the crystal pin load, amplitude set between bursts by alter
+vmean mean 0 {xin_mean}
 vamplitude amplitude 0 0
 bdrive drive 0 v = v(mean) + v(amplitude)*sin(2*pi*fxin*time)
 rxin drive xin 10k
@@ -53,32 +48,12 @@ xcomparator vdd 0 vbp clk vdd vdet vrep vref amp_ok amp_cmp
 cload amp_ok 0 5f
 
 .control
-save v(amp_ok) v(vdd) v(core_xin)
+save v(amp_ok) v(vdd)
 let period = 1/2048
 let rcgain = 1/sqrt(1 + (2*pi*34816*10k*22p)^2)
 
-* xin mean at the trip amplitude: the core's own operating point, lowered by n UT ln I0(A / n UT)
-* with n UT from a halving of the core current and A near 110 mV
+* supply level for the clock sources
 op
-let xin_code7 = v(core_xin)
-set xin_code7 = "$&xin_code7"
-alter vcode2 dc=0
-op
-let xin_code7 = $xin_code7
-let slope = (xin_code7 - v(core_xin)) / ln(7/3)
-let x = 0.11 / slope
-let term = 1
-let bessel = 1
-let k = 1
-while k < 20
-  let term = term * (x / 2)^2 / k^2
-  let bessel = bessel + term
-  let k = k + 1
-end
-let xin_mean = xin_code7 - slope * ln(bessel)
-let slope_mv = slope * 1000
-print xin_code7 slope_mv xin_mean
-alter vmean dc=$&xin_mean
 let supply = v(vdd)
 set supply = "$&supply"
 setplot const

@@ -5,7 +5,7 @@ import sys
 
 from xo32k import fit, physics
 from xo32k.spice import Corner, SimulationError, need, render, run, values, workers
-from xo32k.transistor import AMPLITUDES, calibration_point, core_bias, envelope, locked_current, mean_time_constant, trip_amplitude
+from xo32k.transistor import AMPLITUDES, calibration_point, core_bias, envelope, locked_current, mean_time_constant, threshold_xin_mean, trip_amplitude
 
 LOCK_OFFSET = 2
 TOP_CODE = 31
@@ -36,7 +36,7 @@ def main():
 
     # transistor runs, the slowest ones beside the chain that needs k_s
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers(4)) as pool:
-        tripping = pool.submit(trip_amplitude, corner)
+        tripping = pool.submit(lambda: trip_amplitude(corner, threshold_xin_mean(corner)[0]))
         a_th, predicted, k_s, changes, splits = calibration_point(corner)
         target = min(k_s + LOCK_OFFSET, TOP_CODE)
         bias = core_bias(corner, target)

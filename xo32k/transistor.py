@@ -37,9 +37,9 @@ class CoreBias:
         return xin, self.vs + (xin - self.xin) - physics.mean_shift(amplitude, self.slope_p)
 
 
-def core_operating_point(corner, code):
+def core_operating_point(corner, code, name="core_op"):
     """XIN and VS of the core at a held code, with no swing."""
-    return need(values(run(corner, f"core_op_{code}", render("core_op.sp", code=code))), "xin_dc", "vs_dc")
+    return need(values(run(corner, f"{name}_{code}", render("core_op.sp", code=code))), "xin_dc", "vs_dc")
 
 
 def core_bias(corner, code):
@@ -106,9 +106,20 @@ def calibration_point(corner):
     return a_th, predicted, k_s, changes, splits
 
 
-def trip_amplitude(corner):
-    """Worst-phase XIN peak amplitude at which the comparator flags amplitude-OK, by the threshold bench's deck."""
-    found = values(run(corner, "trip_amplitude", render("threshold.sp")))
+def threshold_xin_mean(corner, amplitude=0.11):
+    """XIN mean of the macro at the trip amplitude: the core's bias at code 7, lowered by n UT ln I0(A / n UT)
+    with n UT from a halving of the core current. Returns (mean, bias at code 7, n UT)."""
+    xin_code7, _ = core_operating_point(corner, 7, "threshold_core")
+    xin_code3, _ = core_operating_point(corner, 3, "threshold_core")
+    slope = (xin_code7 - xin_code3) / math.log(7 / 3)
+    if not 0.5 < slope / corner.thermal_voltage < 3:
+        raise SimulationError(f"the core's slope of {slope * 1e3:.1f} mV is not that of weak inversion")
+    return xin_code7 - physics.mean_shift(amplitude, slope), xin_code7, slope
+
+
+def trip_amplitude(corner, xin_mean):
+    """Worst-phase XIN peak amplitude at which the comparator flags amplitude-OK, by the threshold deck."""
+    found = values(run(corner, "trip_amplitude", render("threshold.sp", xin_mean=xin_mean)))
     return need(found, "threshold_mv")[0] * 1e-3
 
 

@@ -23,6 +23,9 @@ xmacro vdd 0 ibias xin xout vref clk rst_n det_en clk_en d0 d1 d2 d3 d4 amp_raw 
 xcrystal xin xout crystal preset={amplitude} kick=1.01m
 cload clk_out 0 50f
 
+* klu changes only the linear solver, and takes about an eighth less CPU here
+.option klu
+
 .control
 save i(vsupply) v(clk_out)
 tran 305.17578n 4.253125m 0 305.17578n

@@ -58,38 +58,39 @@ let supply = v(vdd)
 set supply = "$&supply"
 setplot const
 
-* settling before each burst, in periods, for the step that bisection takes there
-compose settle values 10 10 10 7 6 5 4 3 2
+* Bisection on a grid of 0.47 mV from 10 to 250 mV peak. It starts over 85 to 145 mV, a bracket
+* on the same grid that holds every trip seen at every corner and sample, and searches the whole
+* range only if the trip lies outside it. Settling before each burst is in periods, for the step
+* that bisection takes there.
+compose settle_narrow values 10 7 6 5 4 3 2
+compose settle_wide values 10 10 10 7 6 5 4 3 2
 let cycle = 1/32768
 let level = $supply
 let width = 0.5*cycle - 5n
-let burst = vector(9)
-let time_now = period
-let step = 0
-while step < 9
-  let burst[step] = time_now + settle[step]*period
-  let time_now = burst[step] + period
-  let start = burst[step] + 0.25*cycle
-  set source = vclock$&step
-  alter $source pulse = [ 0 $&level $&start 5n 5n $&width $&cycle 16 ]
-  let step = step + 1
-end
 
 * reset with xin at its dc point
-let tstop = period
-stop when time = $&tstop
-tran 0.1u 40m 0 1u
+let time_now = period
+stop when time = $&time_now
+tran 0.1u 50m 0 1u
 
-* bisection from 10 to 250 mV peak, so that a trip far from A_th is still found
-let low = 0.01
-let high = 0.25
+let low = 0.085
+let high = 0.145
+let steps = 7
+let wide = 0
 let step = 0
-while step < 9
+while step < steps
   let amplitude = (low + high)/2
   alter vamplitude dc=$&amplitude
-  let tstop = burst[step] + period
-  let first = burst[step] + 0.25*cycle + 12u
-  let level = vecmax(v(vdd))
+  if wide
+    let burst = time_now + settle_wide[step]*period
+  else
+    let burst = time_now + settle_narrow[step]*period
+  end
+  let time_now = burst + period
+  let start = burst + 0.25*cycle
+  let first = start + 12u
+  set source = vclock$&step
+  alter $source pulse = [ 0 $&level $&start 5n 5n $&width $&cycle 16 ]
 
   * every decision of the burst must be high, from the first decision on
   * The burst is read after every cycle. Once a decision is low the step has failed, so the
@@ -97,17 +98,15 @@ while step < 9
   let decisions = 1
   let least = level
   while decisions < 17
-    let tcheck = burst[step] + decisions*cycle
+    let tcheck = burst + decisions*cycle
     stop when time = $&tcheck
     resume
     let window = time gt first
     let least = vecmin(v(amp_ok)*window + 10*(1 - window))
     if least < 0.5*level
       if decisions < 16
-        let start = burst[step] + 0.25*cycle
-        set source = vclock$&step
         alter $source pulse = [ 0 $&level $&start 5n 5n $&width $&cycle $&decisions ]
-        stop when time = $&tstop
+        stop when time = $&time_now
         resume
       end
       let decisions = 17
@@ -121,6 +120,15 @@ while step < 9
     let low = amplitude
   end
   let step = step + 1
+
+  * a trip outside the first bracket leaves one end untouched
+  if step = steps and wide = 0 and (low lt 0.0851 or high gt 0.1449)
+    let low = 0.01
+    let high = 0.25
+    let steps = 9
+    let wide = 1
+    let step = 0
+  end
 end
 
 * a comparator that never flips in the range has no threshold

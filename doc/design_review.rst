@@ -75,7 +75,7 @@ The plan was reviewed before design by working concrete cases through it: headro
    * - C3
      - With a dead core the crystal alone stays above the amplitude threshold for tens of ms from a preset near the threshold, and for hundreds of ms from a preset near the top-code amplitude, so rows main and startup could pass with no drive.
      - serious
-     - The top bench presets the crystal at 200 mV peak, well below the top-code amplitude, and prints its figure only when the XIN swing grows between an early and a late window after reset. The startup bench presets it at 150 mV and prints its figure only when the crystal's motional energy E grows between two windows of eight cycles after the preset, read as the drive ratio 1 + (Lm / Rm) d ln E / dt, which is 0 for a crystal left alone, 1 for a settled oscillator and must exceed 1.
+     - The top bench presets the crystal at 200 mV peak, well below the top-code amplitude, and the startup bench at 150 mV. Both print their figure only when the crystal's motional energy E grows between two windows of a few cycles after the preset, read as the drive ratio 1 + (Lm / Rm) d ln E / dt, which is 0 for a crystal left alone, 1 for a settled oscillator and must exceed 1. A working core reads 2.1 to 3.8 at every corner, and copies of the decks with a dead core read 0.003 or less and print no figure.
      - Rows main_tt, main and startup.
    * - R11
      - With the crystal removed, CLK_OUT toggles near 8.6 kHz after reset at tt, from the squarer's duty servo, and keeps running when FAIL is set, so an SoC would count a clock that does not exist.

@@ -116,9 +116,8 @@ Bench settle_long was cut to 0.5 s and run at code 8 with `signoff sim signoff/x
 
 The `.ci/run` of that branch on a clean clone ended SIGNOFF FAIL on row main at ff_hot. On the top bench at the top code the XIN envelope stayed at about 186 mV peak from 1.5 to 5 ms (growth 0.996), so no frequency was printed, and XIN ran 72.5 ppm high. At tt the frequency error rose from 14.6 to 38.6 ppm. At ff_hot the envelope zero at k_s + 2 fell from 205.4 to 187.3 mV, envelope_decay rose from 1.54% to 3.36%, the model's fit residual rose from 4.1% to 16.4% of Rm and model_agreement from 4.73% to 9.74%, and bias_resistor fell from 86.4 to 69.0 GOhm. The other rows were met, and those that moved by more than 1% were bias_resistor at tt and ss_cold (316.6 and 331.1 GOhm, the simulator's floor with two more junction paths, against 610.1 and 662.2), envelope_decay at tt and ss_cold (1.59% and 1.37% against 1.95% and 1.76%), model_agreement at tt and ss_cold (0.33% and 1.03% against 3.82% and 2.60%) and t_ok_stretch (192.8, 214.9 and 173.8 ms against 190.8, 212.8 and 180.7). The top bench was then run at ff_hot and tt with its measures extended by hand (not committed) to print the extremes of XOUT and of XIN - XOUT and the mean of VS over 4 to 5 ms. At the top code XOUT swings nearly rail to rail. With one well on XIN, at ff_hot, the XOUT mean sits at 0.61 V against an XIN mean of 0.29 V, XOUT spans 0.10 to 0.86 V under a VS of 0.86 V, and XIN - XOUT spans -0.79 to +0.35 V, so the one-way junction has pumped the XOUT mean up until it conducts only at +0.35 V. With the wells crossed the two means are equal (0.39 and 0.40 V), XOUT reaches 0 V, so the NMOS leaves saturation at the bottom of the swing, and XIN - XOUT spans -0.60 to +0.59 V, where both junctions conduct. A third variant on the schematic, both devices in one p-well tied to their middle node, left the XOUT mean 123 mV (tt) and 23 mV (ff_hot) below the XIN mean, XOUT again reached 0 V, and the frequency errors were 40.8 and 67.0 ppm, against 26.6 ppm for one well on XIN on the schematic at ff_hot. So at the top code the swing is clipped at XOUT, and where the XOUT mean sits sets the clipping and the frequency pull. The junction that pumps the XOUT mean up helps the top code and harms the locked code. The envelope model has no term for the clipping, so a fix must either keep the top code's XOUT swing inside both devices' saturation or be carried into the model and the top bench.
 
+## Threshold deck cuts that moved the figure
 
-## Threshold deck cuts that moved the figure (attempts not adopted)
+The threshold deck cost 4 to 5 CPU minutes a mismatch sample, 122 minutes for the row's 30 samples. Three cuts were adopted. Each bisection step now has a clock source of its own that pulses only in its burst, so that no clock breakpoints fall in the settling periods, and a burst's clock stops after its first low decision. VDET then settles about 0.02 mV higher than before, and 11 of 30 mismatch samples at tt and the nominal ss_cold trip moved by one 0.47 mV grid step (8 up, 3 down), while the sigma went from 3.96 to 4.03 mV. The core's bias was then taken from decks of its own, so that the bisection's transient no longer carries the core's 167 devices, which cut the time a Newton iteration by about a third. ngspice draws the kit's mismatch in the order in which it expands the instances, so without the core every sample draws other values for the detector and the comparator, and the 30 samples are a new fixed-seed set. Their sigma is 3.93 mV, and the nominal trips, which carry no draw, are 112.53, 111.12 and 117.21 mV at tt, ss_cold and ff_hot as with the clock change alone. Last, the bisection now starts over 85 to 145 mV on the same 0.47 mV grid, which its first three steps reached for every trip seen, and searches the whole range only when the trip lies outside. On the new set 28 of 30 samples read the same and two moved by one grid step (sigma 3.89 mV), and the nominal trips did not move.
 
-The threshold deck was made cheaper by giving each bisection step a clock source of its own that pulses only in its burst, so that no clock breakpoints fall in the settling periods, and by stopping a burst's clock after a low first decision. VDET then settles about 0.02 mV higher than in the earlier deck, and 11 of 30 mismatch samples at tt and the nominal ss_cold trip moved by one 0.47 mV grid step (8 up, 3 down), while the sigma went from 3.96 to 4.03 mV.
-
-Four further cuts were tried at tt and not kept. Deciding the six wide steps on every fourth phase, with the high end confirmed on 16 phases afterwards, read sample 3 at 115.34 mV against 114.87 mV, because the confirmation burst followed another history than step 3 and the trip lay within tens of microvolts of that step's amplitude. A 3 us step limit in place of 1 us moved the nominal trip from 112.53 to 113.46 mV. `.option bypass=1` took more iterations and moved the comparator's input split by millivolts. Leaving the core out of the transient changes every mismatch sample, because ngspice draws the kit's mismatch in the order in which it expands the instances.
+Three further cuts were tried at tt and not kept. Deciding the six wide steps on every fourth phase, with the high end confirmed on 16 phases afterwards, read sample 3 at 115.34 mV against 114.87 mV, because the confirmation burst followed another history than step 3 and the trip lay within tens of microvolts of that step's amplitude. A 3 us step limit in place of 1 us moved the nominal trip from 112.53 to 113.46 mV. `.option bypass=1` took more iterations and moved the comparator's input split by millivolts.

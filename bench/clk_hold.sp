@@ -22,13 +22,13 @@ cstray xin xout 1.5p
 xlogic clk rst_n amp_raw det_en d0 d1 d2 d3 d4 amp_ok locked fail clk_en xo_logic level={vdd}
 cload clk_out 0 50f
 
-* klu only changes the linear solver, and takes about 20% less CPU than the default
+* klu changes only the linear solver, and takes about a fifth less CPU than the default
 .option klu
 
 .control
 save v(clk_out) v(vdd) v(clk_en) v(amp_raw) v(xmacro.vdet) v(xmacro.vrep)
 
-* the detector difference peaks about 0.25 ms after RST_N rises and then only falls, so 1 ms covers it
+* the detector's transient after reset is over within 1 ms of RST_N rising
 tran 200n 2m 0 200n
 
 * every crossing of mid-rail after reset is an edge
@@ -41,14 +41,14 @@ let clk_out_edges = mean(abs(step) * after) * (points - 1)
 meas tran clk_out_max max v(clk_out) from=1m to=2m
 meas tran clk_en_max max v(clk_en) from=1m to=2m
 
-* detector margin against the 60 mV threshold
-let detected = v(xmacro.vdet) - v(xmacro.vrep)
-meas tran detected_max max detected from=1m to=2m
-meas tran detected_last max detected from=1.9m to=2m
+* detector split, which amp_ok compares with the 60 mV reference
+let split = v(xmacro.vrep) - v(xmacro.vdet)
+meas tran split_max max split from=1m to=2m
+meas tran split_last max split from=1.9m to=2m
 meas tran amp_raw_max max v(amp_raw) from=1m to=2m
-let detected_max_mv = detected_max * 1e3
-let detected_last_mv = detected_last * 1e3
-print detected_max_mv detected_last_mv
+let split_max_mv = split_max * 1e3
+let split_last_mv = split_last * 1e3
+print split_max_mv split_last_mv
 print clk_out_edges
 .endc
 .end

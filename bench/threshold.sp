@@ -60,8 +60,8 @@ setplot const
 
 * Bisection on a grid of 0.47 mV from 10 to 250 mV peak. It starts over 85 to 145 mV, a bracket
 * on the same grid that holds every trip seen at every corner and sample, and searches the whole
-* range only if the trip lies outside it. Settling before each burst is in periods, for the step
-* that bisection takes there.
+* range only if the trip lies outside it. Settling before each burst is in periods of 488 us, for
+* the step that bisection takes there.
 compose settle_narrow values 10 7 6 5 4 3 2
 compose settle_wide values 10 10 10 7 6 5 4 3 2
 let cycle = 1/32768
@@ -94,7 +94,7 @@ while step < steps
 
   * every decision of the burst must be high, from the first decision on
   * The burst is read after every cycle. Once a decision is low the step has failed, so the
-  * clock stops after that cycle while the detector runs on to the end of the period.
+  * clock stops after that cycle while the detector runs on to the end of the burst.
   let decisions = 1
   let least = level
   while decisions < 17

@@ -32,10 +32,11 @@ save v(xin) v(xout) v(xcrystal.m2) i(l.xcrystal.lm) v(clk_out) v(amp_ok) v(vdd) 
 
 * frequency window and run
 * Trapezoidal steps of h slow the crystal by (w h)^2 / 12, 8.8 ppm at 50 ns, and ngspice keeps one step
-* limit for the whole run, so the whole run takes 50 ns. The frequency still moves while the XOUT mean
-* settles, so the window stays at 3 ms after RST_N rises, where the figure has been read throughout.
-let window_start = 4m
-let window_end = 4.96m
+* limit for the whole run, so the run ends with the window rather than stepping coarsely before it. The
+* window opens 1 ms after RST_N rises, while the frequency still moves with the XOUT mean, and there it
+* reads a larger error than later windows at ss_cold and ff_hot.
+let window_start = 2m
+let window_end = 2.96m
 tran 50n $&window_end 0 50n
 
 * drive from the motional energy

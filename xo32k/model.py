@@ -40,8 +40,6 @@ def main():
         a_th, predicted, k_s, changes, splits = calibration_point(corner)
         target = min(k_s + LOCK_OFFSET, TOP_CODE)
         bias = core_bias(corner, target)
-        # the lock usually lands on the target, so its current is taken there ahead of the search
-        current_at_target = pool.submit(locked_current, corner, target, RINGING)
         growing = pool.submit(envelope, corner, target, GROW_AMPLITUDE, bias, "grow")
         decaying = pool.submit(envelope, corner, target, DECAY_AMPLITUDE, bias, "decay")
         grow = fit.EnvelopePoint(target, GROW_AMPLITUDE, growing.result()[0])
@@ -97,7 +95,7 @@ def main():
     print(f"lock_error = {abs(code - target)}")
 
     # current at the model's lock, on transistors
-    current = current_at_target.result() if code == target else locked_current(corner, code, RINGING)
+    current = locked_current(corner, code, RINGING)
     print(f"i_locked_na = {current * 1e9:.3f}")
     return 0
 

@@ -28,7 +28,8 @@ cload clk_out 0 50f
 .control
 save v(clk_out) v(vdd) v(clk_en) v(amp_raw) v(xmacro.vdet) v(xmacro.vrep)
 
-* the detector's transient after reset is over within 1 ms of RST_N rising
+* The detector split peaks as RST_N rises and then stays near -1 mV, about 61 mV from flagging
+* amplitude-OK, so a window of 1 ms covers it.
 tran 200n 2m 0 200n
 
 * every crossing of mid-rail after reset is an edge

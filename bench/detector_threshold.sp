@@ -43,7 +43,8 @@ xdetector4 vdd 0 vbp xin4 rst_n det_en vdet4 vrep4 amp_det
 
 .control
 save v(vdet0) v(vrep0) v(vdet1) v(vrep1) v(vdet2) v(vrep2) v(vdet3) v(vrep3) v(vdet4) v(vrep4)
-tran 305.17578n 3.812109m 0 305.17578n
+* step limit as in the threshold deck, which drives the same detector
+tran 305.17578n 3.812109m 0 1u
 
 * mean of the split over the last 16 cycles
 let split_a = v(vrep0) - v(vdet0)

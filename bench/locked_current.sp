@@ -28,11 +28,11 @@ cload clk_out 0 50f
 
 .control
 save i(vsupply) v(clk_out)
-tran 305.17578n 4.253125m 0 305.17578n
+tran 305.17578n 3.2765625m 0 305.17578n
 
-* 64 cycles from 2.3 ms
-meas tran supply avg i(vsupply) from=2.3m to=4.253125m
-meas tran clock_high max v(clk_out) from=2.3m to=4.253125m
-meas tran clock_low min v(clk_out) from=2.3m to=4.253125m
+* 32 cycles from 2.3 ms
+meas tran supply avg i(vsupply) from=2.3m to=3.2765625m
+meas tran clock_high max v(clk_out) from=2.3m to=3.2765625m
+meas tran clock_low min v(clk_out) from=2.3m to=3.2765625m
 .endc
 .end

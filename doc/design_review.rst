@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by working concrete cases through it: headroom, range, stability and start-up at the worst corner with real loads, the calibration sequences, and the CPU time of the longest runs. Every finding that could be shown was fixed in the plan, and no limit of the specification was eased. A later review of the plan added cases C1 to C3, each checked by the shortest run that could show it. The review of the first cut added R11 to R16, and its runs found C4 and C5. The table gives each case, its severity, the fix or the reason for none, and the test or run that covers it. A cover marked *pending* has its own row in signoff/pending until that part is built.
+The plan was reviewed before design by working concrete cases through it: headroom, range, stability and start-up at the worst corner with real loads, the calibration sequences, and the CPU time of the longest runs. Every finding that could be shown was fixed in the plan, and no limit of the specification was eased. A later review of the plan added cases C1 to C3, each checked by the shortest run that could show it. The review of the first cut added R11 to R16, and its runs found C4 and C5. The review of the signed-off macro found R17 to R28, of which R23 is in the table and the others are open for the work that follows. The table gives each case, its severity, the fix or the reason for none, and the test or run that covers it. A cover marked *pending* has its own row in signoff/pending until that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -117,6 +117,11 @@ The plan was reviewed before design by working concrete cases through it: headro
      - serious
      - The jump at 1 s was the crystal model's preset firing a second time (its pulse period was 1 s), not the bias. With the period at 1000 s the run settles at 155.4 mV peak with 0.40% spread over its last 500 ms. The XOUT mean still settles about 185 mV below VS, where the PMOS limits the amplitude, and its drift rate in simulation depends on gmin and reltol. Crossed reset-switch wells, which hold the XOUT mean to the XIN mean, were tried and not adopted, because at ff_hot they limit the top code's swing near 186 mV and pull the frequency 72.5 ppm (Design failures, Crossed reset-switch wells). No bias that holds the XOUT mean was added.
      - Bench settle_long, recorded in Long run at the locked code.
+   * - R23
+     - CI took 1329 to 2960 s on eight cores, and its runs added up to about 247 CPU minutes (threshold 122, startup 31, top 25, clk_hold 22, model 21, envelope 10). CI must land within 120 minutes on a machine with two cores, where it would not have.
+     - serious
+     - Each bench is sized to what its row measures, with no check eased. The threshold deck takes the core's bias from decks of its own, clocks the comparator only in its bursts, stops a failing burst at its first low decision and starts its bisection over 85 to 145 mV on the same grid. The startup deck tests the core's drive from the crystal's motional energy and ends at 2.5 ms with a 200 ns step limit. Top reads its 30 periods from 1 ms after RST_N, clk_hold counts edges over the 1 ms after RST_N, both with KLU. The model bench takes the locked current once, at its lock, and its threads follow the cores.
+     - .ci/run prints its wall and CPU time: @CPU@ minutes of CPU and @WALL@ s on eight cores in the run of commit @COMMIT@. Each bench's time a corner, and the figures before and after, are recorded in CPU time of the CI benches and Windows of the top and clk_hold benches.
 
 Changes since the review
 ------------------------

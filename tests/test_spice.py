@@ -27,3 +27,12 @@ def test_an_ignored_model_parameter_is_an_error():
 def test_the_kit_s_own_ignored_parameter_is_not():
     log = "Warning: Model issue on line 116 :\n  .model sky130_fd_pr__res_generic_m1 r tc1=3e-3\nunrecognized parameter (tref) - ignored\n"
     assert not ERROR.search(log)
+
+
+def test_only_the_typical_corner_is_typical():
+    from xo32k.spice import Corner
+
+    assert Corner("tt", 1.8, 27, None, None, None).typical
+    assert not Corner("tt", 1.8, 70, None, None, None).typical
+    assert not Corner("ss_cold", 1.62, 0, None, None, None).typical
+    assert not Corner("ff_hot", 1.98, 70, None, None, None).typical

@@ -95,8 +95,9 @@ def main():
     print(f"lock_error = {abs(code - target)}")
 
     # current at the model's lock, on transistors
-    current = locked_current(corner, code, RINGING)
-    print(f"i_locked_na = {current * 1e9:.3f}")
+    # Its rows hold it at typical only, and each run costs about a minute, which a fault run pays again.
+    if corner.typical:
+        print(f"i_locked_na = {locked_current(corner, code, RINGING) * 1e9:.3f}")
     return 0
 
 

@@ -31,6 +31,11 @@ class Corner:
     folder: Path
 
     @property
+    def typical(self):
+        """Typical process at 1.8 V and 27 C, where the specification gives the supply current."""
+        return self.name == "tt" and self.vdd == 1.8 and self.temp == 27
+
+    @property
     def thermal_voltage(self):
         return BOLTZMANN_OVER_Q * (self.temp + 273.15)
 

@@ -64,11 +64,11 @@ The planted faults are a DAC polarity slip drawn in both the schematic and the l
 The project needs ngspice 45 with Verilator for d_cosim, OpenVAF for the envelope model, Icarus Verilog for the logic testbenches, the OpenROAD flow scripts in $FLOW_HOME with the sky130hd platform, KLayout, Magic and Netgen for the drawn core, Python 3.11 with the packages in requirements.txt, and `signoff`, the sign-off command installed on the design machine. Only a run whose last line reads SIGNOFF PASS is signed off. Until every row is met, `signoff run` ends with SIGNOFF OPEN, and the open items are those in signoff/pending.
 
 ```
-make        # builds the logic for d_cosim and runs the whole macro at tt (bench top)
+make        # builds the logic for d_cosim, the envelope model and the drawn core, then runs bench top at tt
 make test   # pytest, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` installs the Python packages, checks that the machine's tools are on the path, prints signoff/pending, runs `make test` and prints the wall time. Runs outside CI are make targets (crossings, threshold-300, settle-long, mean-lag, code-step, reset-ringing), recorded in doc/records.
+`.ci/run` installs the Python packages, checks that the machine's tools are on the path, prints signoff/pending, runs `make test` and prints the wall time and the CPU time of every process it started. CI must land within 120 minutes on a machine with two cores, so the whole run is held to at most 100 minutes of CPU. Each bench's CPU time a corner is in the record CPU time of the CI benches. Runs outside CI are make targets (crossings, threshold-300, settle-long, mean-lag, code-step, reset-ringing, noise), recorded in doc/records.
 
 ## Layout of the repository
 
@@ -80,7 +80,7 @@ make test   # pytest, then signoff run on each configuration in signoff/
 | layout | the klayout.db script that draws xo_core, and its renderer |
 | flow | the OpenROAD flow settings, constraints and timing script of the logic |
 | bench | ngspice testbenches and the templates of the command benches, the crystal model, the logic wrapper for d_cosim, and the logic's SystemVerilog testbenches |
-| xo32k | measurement code, the fit, and the command benches (envelope, model, logic, flow, startup post-processing) |
-| tests | pytest tests of the measurement code, and planted faults |
+| xo32k | measurement code, the fit, and the command benches (threshold, envelope, model, logic, flow, startup post-processing) |
+| tests | pytest tests of the measurement code, and in tests/cases the test inputs written for the project (the planted faults); nothing is taken from elsewhere, so there is no tests/fixtures |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | doc | datasheet and its plots with their generator, design review, design failures and recorded runs outside CI |

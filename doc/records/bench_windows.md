@@ -56,14 +56,15 @@ The two dead cores were copies of the deck that are not committed. With the core
 
 ## Clk_hold bench
 
-The deck now counts CLK_OUT edges over the 1 ms after RST_N rises (2 ms run) instead of 5 ms, at the same 200 ns step limit, and prints the detector's difference VDET - VREP against the 60 mV threshold. CLK_OUT can only start through CLK_EN, which the logic raises once an amplitude-OK decision has passed its two-flop synchroniser, so the window must cover the detector's transient after reset.
+The deck now counts CLK_OUT edges over the 1 ms after RST_N rises (2 ms run) instead of 5 ms, at the same 200 ns step limit, and prints the detector split VREP - VDET that amp_ok compares with the 60 mV reference. CLK_OUT can only start through CLK_EN, which the logic raises once an amplitude-OK decision has passed its two-flop synchroniser, so the window must cover the detector's transient after reset.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | clk_out_edges, 5 ms before | 0 | 0 | 0 |
 | clk_out_edges, 1 ms | 0 | 0 | 0 |
-| VDET - VREP, peak | 1.81 mV at 1.27 ms | 1.70 mV at 1.25 ms | 2.05 mV at 1.27 ms |
-| VDET - VREP, last 0.1 ms | 1.37 mV | 1.24 mV | 1.54 mV |
+| split VREP - VDET, largest (at RST_N rising, 1.0006 to 1.0008 ms) | 0.14 mV | 0.05 mV | 0.26 mV |
+| split, least (1.25 to 1.27 ms) | -1.81 mV | -1.70 mV | -2.05 mV |
+| split, largest over the last 0.1 ms | -1.28 mV | -1.17 mV | -1.45 mV |
 | amp_raw, largest | 49 uV | 43 uV | 62 uV |
 | clk_en, largest (at release) | 8.7 uV | 5.2 uV | 11.1 uV |
 | Transient iterations, before | 323,813 | | |
@@ -73,4 +74,4 @@ The deck now counts CLK_OUT edges over the 1 ms after RST_N rises (2 ms run) ins
 | CPU, user + sys, before | 323 s | | |
 | CPU, user + sys, 1 ms | 73 s | 70 s | 79 s |
 
-At every corner the difference peaks 0.25 to 0.27 ms after release and then only falls, from 1.8 mV to 1.3 mV at tt by 2 ms and to 0.7 mV by 6 ms in the 6 ms run, so it stays 58 mV from the threshold, and amp_raw and CLK_EN stay at VSS. The 6 ms runs before the change counted no edge at any corner.
+The split and the largest values come from the `.ci/run` of the commit that adopted the 1 ms window (the least split from the working runs of the 6 ms deck). At every corner the split is largest as RST_N rises, falls to about -1.8 mV 0.25 to 0.27 ms later and then creeps back towards zero, reaching -1.3 mV at 2 ms and -0.7 mV at 6 ms at tt in the 6 ms run, so it stays about 60 mV from the reference, and amp_raw and CLK_EN stay at VSS. With no swing at XIN the two followers are alike, so the split settles near zero and cannot reach 60 mV later. The 6 ms runs before the change counted no edge at any corner.

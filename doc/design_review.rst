@@ -86,7 +86,7 @@ The plan was reviewed before design by working concrete cases through it: headro
      - The main figure is the squarer's settling. XIN is within a few ppm of the crystal while CLK_OUT reads 46 to 92 ppm high, because the squarer's delay moves with the amplitude and with the XOUT mean.
      - serious
      - The squarer is coupled from XIN through 75 fF, whose phase is the motional current's and whose mean moves less. Its first stage has an unstarved nfet, so the edge that sets the clock hardly moves with amplitude, and the crystal preset no longer shifts the pin means (C4). The top bench prints XIN's own frequency over the same window from mid-points of its mean crossings.
-     - Rows main_tt and main, with xin_error_ppm printed beside them.
+     - Rows main_tt and main, with xin_error_ppm printed beside them. Since R23 the top bench reads the frequency 1 ms after RST_N rises, where the XOUT mean still moves (C5), and row main reads 35.7 ppm at ff_hot, above the 30 ppm aim. Read 3 ms after RST_N rises the corners give 14.6, 9.1 and 18.9 ppm.
    * - R13
      - The pseudo-resistor pair is minimum length, where the specification asks for long-channel devices.
      - moderate
@@ -120,8 +120,8 @@ The plan was reviewed before design by working concrete cases through it: headro
    * - R23
      - CI took 1329 to 2960 s on eight cores, and its runs added up to about 247 CPU minutes (threshold 122, startup 31, top 25, clk_hold 22, model 21, envelope 10). CI must land within 120 minutes on a machine with two cores, where it would not have.
      - serious
-     - Each bench is sized to what its row measures, with no check eased. The threshold deck takes the core's bias from decks of its own, clocks the comparator only in its bursts, stops a failing burst at its first low decision and starts its bisection over 85 to 145 mV on the same grid. The startup deck tests the core's drive from the crystal's motional energy and ends at 2.5 ms with a 200 ns step limit. Top reads its 30 periods from 1 ms after RST_N, clk_hold counts edges over the 1 ms after RST_N, both with KLU. The model bench takes the locked current once, at its lock, and its threads follow the cores.
-     - .ci/run prints its wall and CPU time: @CPU@ minutes of CPU and @WALL@ s on eight cores in the run of commit @COMMIT@. Each bench's time a corner, and the figures before and after, are recorded in CPU time of the CI benches and Windows of the top and clk_hold benches.
+     - Each bench is sized to what its row measures, with no check eased. The threshold deck takes the core's bias from decks of its own, clocks the comparator only in its bursts, stops a failing burst at its first low decision and starts its bisection over 85 to 145 mV on the same grid. The startup deck tests the core's drive from the crystal's motional energy and ends at 2.5 ms with a 200 ns step limit. Top reads its 30 periods from 1 ms after RST_N, clk_hold counts edges over the 1 ms after RST_N, both with KLU. The model bench takes the locked current once, at its lock and at typical alone where its rows hold it, over 32 cycles. The detector's held-amplitude deck runs at the threshold deck's step limit, and the command benches' threads follow the cores.
+     - .ci/run prints its wall and CPU time: 84.9 minutes of CPU and 944 s on eight cores in the run of commit c84d18e. Each bench's time a corner, and the figures before and after, are recorded in CPU time of the CI benches and Windows of the top and clk_hold benches.
 
 Changes since the review
 ------------------------

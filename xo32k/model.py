@@ -95,7 +95,8 @@ def main():
     print(f"lock_error = {abs(code - target)}")
 
     # current at the model's lock, on transistors
-    # Its rows hold it at typical only, and each run costs about a minute, which a fault run pays again.
+    # Taken at typical alone, where its rows hold it, because a run costs about a minute and the
+    # comparator fault's rerun of this bench pays it again.
     if corner.typical:
         print(f"i_locked_na = {locked_current(corner, code, RINGING) * 1e9:.3f}")
     return 0

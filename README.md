@@ -40,22 +40,26 @@ The analog top level (ip/xo32k.spice) takes CODE[4:0], DET_EN and RST_N as input
 
 ## Results
 
-The figures below were printed by `signoff run signoff/xo32k.toml` in the `.ci/run` of commit 7f8b940 on a clean clone. xo_core is simulated from its extracted layout, the other blocks from their schematics with estimated wire loads, and the calibration rows from the envelope model with the logic in d_cosim. The run ended SIGNOFF PASS for xo32k and for xo_core, and took 2960 s on a machine shared with other runs. The xo32k datasheet gives every row with its source, the model's fit, the supply currents, the phase-noise estimate and the plots.
+The figures below were printed by `signoff run signoff/xo32k.toml` in the `.ci/run` of commit c84d18e on a clean clone with an empty HOME. xo_core is simulated from its extracted layout, the other blocks from their schematics with estimated wire loads, and the calibration rows from the envelope model with the logic in d_cosim. The run ended SIGNOFF PASS for xo32k and for xo_core, and took 944 s of wall time and 84.9 minutes of CPU on eight cores. The xo32k datasheet gives every row with its source, the model's fit, the supply currents, the phase-noise estimate and the plots.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | rneg_top | at least 350 kOhm | 425.4 | 400.1 | 432.2 |
 | gm_top_70c | at least 6 x gm_crit | 7.94 | 6.62 | 9.57 |
-| main_tt, main | at most 100 ppm | 14.6 | 10.2 | 22.2 |
+| main_tt, main | at most 100 ppm | 14.6 | 17.9 | 35.7 |
+| startup | at most 100 ms | 1.63 | 1.63 | 1.66 |
 | duty, 100 / 600 mV peak | 40 to 60% | 55.4 / 52.8 | 56.4 / 53.5 | 53.6 / 50.9 |
-| threshold_sigma, 30 samples | at most 8 mV | 3.96 | | |
+| threshold_sigma, 30 samples | at most 8 mV | 3.89 | | |
 | envelope_grow / envelope_decay at k_s + 2 | above 0% | 6.83 / 1.95 | 6.67 / 1.76 | 8.08 / 1.54 |
 | calibration_lock (model) | at most 1 code | 0 | 0 | 0 |
 | model_agreement | at most 15% | 3.82 | 2.60 | 4.73 |
-| i_locked | at most 300 nA (stretch 150) | 149.0 | 161.6 | 159.3 |
+| i_locked | at most 300 nA (stretch 150) | 149.0 | | |
 | t_ok_stretch (model) | at most 300 ms | 190.8 | 212.8 | 180.7 |
+| clk_hold, crystal open | 0 edges | 0 | 0 | 0 |
 | logic_bench, flow_route | 0 | 0, 0 | | |
 | flow_slack | at least 0 ns | 0.104 | | |
+
+Row main is read 1 ms after RST_N rises, while the frequency still moves with the XOUT mean, and at ff_hot it lies above the design's own aim of 30 ppm. Read 3 ms after RST_N rises, as in earlier runs, it gives 14.6, 9.1 and 18.9 ppm.
 
 The planted faults are a DAC polarity slip drawn in both the schematic and the layout (caught by gm_top_70c), a narrow input device in the comparator (the model's search locks two codes high at every corner), a lock offset of one code in the logic (caught by the logic testbench) and an open MIM row in the core's layout (caught by LVS in signoff/xo_core.toml).
 

@@ -64,7 +64,7 @@ The code-step runs on the extracted core at tt and ss_cold, one dwell at k_s + 1
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/xo32k.toml` in the `.ci/run` of commit 7f8b940 on a clean clone, unless the table says otherwise. The Source column says what was simulated: "extracted" is the drawn xo_core from its layout, with the other blocks as schematics; "schematic" is the schematic with estimated wire loads; "model" is the envelope model with the calibration logic in d_cosim. Every run used fixed seeds and one ngspice thread.
+Every figure below was printed by `signoff run signoff/xo32k.toml` in the `.ci/run` of commit c84d18e on a clean clone, unless the table says otherwise. The Source column says what was simulated: "extracted" is the drawn xo_core from its layout, with the other blocks as schematics; "schematic" is the schematic with estimated wire loads; "model" is the envelope model with the calibration logic in d_cosim. Every run used fixed seeds and one ngspice thread.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -72,10 +72,10 @@ Every figure below was printed by `signoff run signoff/xo32k.toml` in the `.ci/r
 | gm_top_70c, top code at 70 C | at least 6 x gm_crit | 7.94 | 6.62 | 9.57 | extracted, AC | rneg |
 | bias_resistor | at least 1 GOhm | 610 (1) | 662 (1) | 86.4 | schematic | bias_resistor |
 | bias_resistor_mismatch, 30 samples | at least 1 GOhm | | | 86.36 to 86.44 | schematic | bias_resistor |
-| main_tt, main | at most 100 ppm | 14.6 | 10.2 | 22.2 | extracted | top |
+| main_tt, main | at most 100 ppm | 14.6 | 17.9 | 35.7 (5) | extracted | top |
 | startup | at most 100 ms | 1.63 | 1.63 | 1.66 | extracted | startup |
 | duty at 100 / 600 mV peak | 40 to 60% | 55.4 / 52.8 | 56.4 / 53.5 | 53.6 / 50.9 | schematic | duty |
-| threshold_sigma, 30 samples | at most 8 mV | 3.96 | | | schematic | threshold |
+| threshold_sigma, 30 samples | at most 8 mV | 3.89 | | | schematic | threshold |
 | follower_stability | at least 45 deg | 87.1 | 86.6 | 87.1 | schematic, AC | stability |
 | envelope_grow at k_s + 2, 100 mVpp | above 0% | 6.83 | 6.67 | 8.08 | extracted | envelope |
 | envelope_decay at k_s + 2, 500 mVpp | above 0% | 1.95 | 1.76 | 1.54 | extracted | envelope |
@@ -91,16 +91,17 @@ Every figure below was printed by `signoff run signoff/xo32k.toml` in the `.ci/r
 | rneg_core (xo_core alone) | at least 350 kOhm (4) | 425.4 | 400.1 | 432.2 | extracted, AC | rneg |
 
 (1) At tt and ss_cold the pair's conductance is below the simulator's minimum junction conductance (1 pS), so the figure is that floor. With a minimum conductance of 1e-15 S the pair reads about 7.6 TOhm at tt and above 100 TOhm at ss_cold.
-(2) Printed at every corner, held to the limit at tt only, as the specification gives it.
+(2) Held to the limit at tt only, as the specification gives it. The model bench takes the locked current at tt alone, and the figures at ss_cold and ff_hot were printed by the `.ci/run` of commit 06a42ae, the last that took it at every corner. After it the locked-current run was shortened from 64 to 32 cycles, which moved the tt figure by 0.002 nA.
 (3) Hold slack at the fast corner (ff, -40 C, 1.95 V). Setup slack is 9153 ns at the slow corner, because every path has most of a 30.5 us period.
 (4) From `signoff run signoff/xo_core.toml` in the same CI run, which ended SIGNOFF PASS with DRC clean, LVS matched and the layout fault caught. The core measures 217 x 146.86 um (31,868 um^2).
+(5) Read over 30 CLK_OUT periods from 1 ms after RST_N rises, while the frequency still moves with the XOUT mean (design review C5), and above the design's own aim of 30 ppm. Read from 3 ms after RST_N rises, as in earlier runs, the three corners give 14.6, 9.1 and 18.9 ppm (record Windows of the top and clk_hold benches).
 
 The model bench's figures behind these rows, from the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| A_th, mV peak (transistors) | 114.6 | 112.7 | 118.7 |
-| trip amplitude, mV peak (transistors, worst phase) | 112.5 | 110.7 | 117.2 |
+| A_th, mV peak (transistors) | 114.7 | 112.8 | 118.8 |
+| trip amplitude, mV peak (transistors, worst phase) | 112.5 | 111.1 | 117.2 |
 | k_s (predicted from the core's bias at code 6) | 6 (6) | 7 (6) | 6 (6) |
 | envelope zero at k_s + 2, mV peak (extracted) | 182.2 | 185.6 | 205.4 |
 | steady amplitude at k_s + 2, mV peak (model) | 175.2 | 180.8 | 195.7 |
@@ -139,8 +140,8 @@ The figures were printed by `make noise` on the working tree of commit 7f8b940 w
 
 | Condition | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| locked at k_s + 2, detector off, 15 nA bias included (i_locked) | 149.0 | 161.6 | 159.3 | extracted, model bench |
-| top code, detector and comparator on, 4 to 5 ms after reset (top bench) | 506.3 | 504.6 | 517.0 | extracted, top bench |
+| locked at k_s + 2, detector off, 15 nA bias included (i_locked) | 149.0 | 161.6 | 159.3 | extracted, model bench (ss_cold and ff_hot from the CI run of commit 06a42ae) |
+| top code, detector and comparator on, 1.0 to 1.96 ms after reset (top bench) | 506.7 | 504.8 | 517.4 | extracted, top bench |
 | core alone at the top code (rneg bench operating point) | 479.2 | 477.5 | 480.5 | extracted, rneg bench |
 | squarer at 100 / 600 mV peak into 50 fF (duty bench) | 14.3 / 13.0 | 12.1 / 9.7 | 24.5 / 23.2 | schematic, duty bench |
 
@@ -150,4 +151,4 @@ All currents are in nA. During reset and the first dwell the DAC sits at the top
 
 ![xo_core layout](xo_core_layout.png)
 
-xo_core is drawn by layout/xo_core.py (klayout.db) and rendered by layout/render.py. It holds C1 and C2 as rows of cap_mim_m3_1 units with their bottom plates on VSS, the VS decoupling capacitor, the DAC's unit sources in a common-centroid array with dummies, the inverter and the pseudo-resistor with its reset switch. DRC is clean in KLayout and Magic, and LVS matches 114 devices and 12 ports (CI run of commit 7f8b940).
+xo_core is drawn by layout/xo_core.py (klayout.db) and rendered by layout/render.py. It holds C1 and C2 as rows of cap_mim_m3_1 units with their bottom plates on VSS, the VS decoupling capacitor, the DAC's unit sources in a common-centroid array with dummies, the inverter and the pseudo-resistor with its reset switch. DRC is clean in KLayout and Magic, and LVS matches 114 devices and 12 ports (CI run of commit c84d18e).

@@ -1,31 +1,33 @@
 # Windows of the top and clk_hold benches
 
-Benches top and clk_hold simulate the whole macro with its logic, and each took 5 to 8 CPU minutes a corner. Their cost is set by the circuit's events (the comparator, the squarer and CLK_OUT), about 2900 Newton iterations a CLK cycle at a 50 ns step limit once RST_N has risen and still 2300 at 500 ns, so it follows the simulated time. The clk_hold deck was shortened, and both now use the KLU solver. The figures below come from `signoff sim signoff/xo32k.toml BENCH --corner CORNER -j 1` on the extracted core, with `rusage all` added after the `tran` line for the counts (not committed). CPU times were taken on a machine shared with other runs, so they read high, while the iteration counts do not depend on load.
+Benches top and clk_hold simulate the whole macro with its logic, and each took 5 to 8 CPU minutes a corner. Their cost is set by the circuit's events (the comparator, the squarer and CLK_OUT), about 2900 Newton iterations a CLK cycle at a 50 ns step limit once RST_N has risen and still 2300 at 500 ns, so it follows the simulated time. Both decks were shortened, and both now use the KLU solver. The figures below come from `signoff sim signoff/xo32k.toml BENCH --corner CORNER -j 1` on the extracted core, with `rusage all` added after the `tran` line for the counts (not committed). CPU times were taken on a machine shared with other runs, so they read high, while the iteration counts do not depend on load.
 
 ## Top bench
 
-The frequency is still read over 30 CLK_OUT periods from 4.00 ms, 3 ms after RST_N rises, and the run ends at 4.96 ms. The step limit stays at 50 ns for the whole run, because ngspice keeps one limit a run and the frequency window needs it. The deck now uses KLU and tests the core's drive instead of the growth of the XIN swing. A run that read the frequency from 2.00 ms was also made, and is kept below as the reason why the window did not move.
+The frequency is now read over 30 CLK_OUT periods from 2.00 ms, 1 ms after RST_N rises, and the run ends at 2.96 ms. The step limit stays at 50 ns for the whole run, because ngspice keeps one limit a run and the frequency window needs it. The deck now uses KLU and tests the core's drive instead of the growth of the XIN swing. A deck that kept the window at 4.00 ms with KLU and the drive was run too, and is kept below for comparison.
 
 | Figure | Deck | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| freq_error_ppm | before | 14.58 | 10.21 | 22.22 |
-| freq_error_ppm | after, window at 4.00 ms | 14.58 | 9.11 | 18.94 |
-| freq_error_ppm | window at 2.00 ms, not adopted | 14.58 | 17.85 | 35.67 |
+| freq_error_ppm | before, window at 4.00 ms | 14.58 | 10.21 | 22.22 |
+| freq_error_ppm | after, window at 2.00 ms | 14.58 | 17.85 | 35.67 |
+| freq_error_ppm | window at 4.00 ms with KLU, not adopted | 14.58 | 9.11 | 18.94 |
 | xin_error_ppm | before | 26.04 | 10.21 | 20.04 |
-| xin_error_ppm | after, window at 4.00 ms | 26.59 | 10.21 | 19.49 |
-| xin_error_ppm | window at 2.00 ms, not adopted | 21.68 | 11.30 | -14.92 |
+| xin_error_ppm | after | 21.68 | 11.30 | -14.92 |
+| xin_error_ppm | window at 4.00 ms with KLU | 26.59 | 10.21 | 19.49 |
 | i_supply_na | before | 506.3 | 504.6 | 517.0 |
-| i_supply_na | after, window at 4.00 ms | 506.4 | 504.6 | 517.1 |
-| growth before, drive after | | 1.020, 3.11 | 1.028, 2.76 | 1.018, 2.12 |
+| i_supply_na | after | 506.7 | 504.8 | 517.4 |
+| growth before, drive after | | 1.020, 3.11 | 1.028, 2.76 | 1.018, 2.11 |
 | Transient iterations | before | 442,433 | 437,920 (1) | 434,745 (1) |
-| Transient iterations | window at 2.00 ms | 249,791 | 248,080 | 246,588 |
+| Transient iterations | after | 249,791 | 248,080 | 246,588 |
+| Transient timepoints | before | 151,289 | 151,385 (1) | 147,263 (1) |
+| Transient timepoints | after | 87,183 | 87,263 | 85,276 |
 | CPU, user + sys | before | 455 s | | |
-| CPU, user + sys | after, window at 4.00 ms | 346 s | 353 s | 358 s |
-| CPU, user + sys | window at 2.00 ms | 201 s | 191 s | 203 s |
+| CPU, user + sys | after | 201 s | 191 s | 203 s |
+| CPU, user + sys | window at 4.00 ms with KLU | 346 s | 353 s | 358 s |
 
 (1) The unchanged deck with KLU, whose counts match the default solver's to within 0.2% (111,335 against 111,470 iterations over the first 1.5 ms at tt).
 
-Of the 250,000 iterations of the 2 ms run at tt, the reset phase takes 64,000, the 1 ms from RST_N to the window 95,000 and the window 91,000.
+Of the 250,000 iterations at tt, the reset phase takes 64,000, the 1 ms from RST_N to the window 95,000 and the window 91,000. The deck with the window at 4.00 ms kept the old figures within the solver's few ppm but cost about 150 s a corner more, which the CI budget of 100 CPU minutes could not hold: the `.ci/run` of 26b9e05, with the window at 4 ms, printed 113.0 minutes of CPU.
 
 The CLK_OUT frequency is still moving 1 to 4 ms after reset, so the figure depends on where the window sits. At ff_hot the XOUT mean rises from 528 to 632 mV between 2 and 4 ms and pulls the crystal with it, and at ss_cold the squarer's edge drifts against XIN. The 30-period figure against the start of its window, from 5 ms runs with the window moved in post-processing (crossings interpolated, so the values differ from the deck's by up to 0.5 ppm):
 
@@ -38,7 +40,7 @@ The CLK_OUT frequency is still moving 1 to 4 ms after reset, so the figure depen
 | 3.0 ms | 12.36 | 11.89 | 9.95 |
 | 4.0 ms | 14.28 | 9.92 | 18.88 |
 
-A window at 2 ms would cost about 40% less and read the same error at tt and a larger one at ss_cold and ff_hot, where the frequency has not yet settled, but its figure at ff_hot (35.7 ppm) is not the figure that row main has carried, so the window stays at 4 ms until the XOUT mean is held by the circuit (design review C5). Windows from about 2.3 to 3.5 ms would read a smaller error than the 4 ms window at ff_hot, because the frequency crosses 32768 Hz near 2.7 ms. Shorter counts read differently while the frequency moves (at 2 ms and ff_hot, -47.2 ppm over 20 periods against -35.7 ppm over 30), so the count stays at 30.
+The 2 ms window reads the same error at tt and a larger one at ss_cold and ff_hot, where the frequency has not yet settled, so row main is held more tightly there and not eased. At ff_hot its figure (35.7 ppm) lies above the design's own aim of 30 ppm (design review R12) until the XOUT mean is held by the circuit (design review C5). Windows from about 2.3 to 3.5 ms would read a smaller error than the 4 ms window at ff_hot, because the frequency crosses 32768 Hz near 2.7 ms, and were not taken. Shorter counts read differently while the frequency moves (at 2 ms and ff_hot, -47.2 ppm over 20 periods against -35.7 ppm over 30), so the count stays at 30.
 
 The deck's `meas` results carry 7 significant digits, which puts each edge time on a 1 ns grid at these times, so the figure moves in steps of 1.1 ppm. Beyond that, the CLK_OUT figure follows the solver's rounding. KLU moved the 4 ms figure by -1.1 ppm at ss_cold and -3.3 ppm at ff_hot against the default solver, and left XIN's unchanged at both. At the 2 ms window the default solver read 16.76 ppm at ss_cold and 36.76 ppm at ff_hot, one 1.1 ppm step from KLU's figures, with the same drive and XIN figures and within 0.1% of KLU's iterations (248,162 and 246,665), but took 270 s and 259 s of CPU against 191 s and 203 s.
 

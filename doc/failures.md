@@ -118,6 +118,6 @@ The `.ci/run` of that branch on a clean clone ended SIGNOFF FAIL on row main at 
 
 ## Threshold deck cuts that moved the figure
 
-The threshold deck cost 4 to 5 CPU minutes a mismatch sample, 122 minutes for the row's 30 samples. Three cuts were adopted. Each bisection step now has a clock source of its own that pulses only in its burst, so that no clock breakpoints fall in the settling periods, and a burst's clock stops after its first low decision. VDET then settles about 0.02 mV higher than before, and 11 of 30 mismatch samples at tt and the nominal ss_cold trip moved by one 0.47 mV grid step (8 up, 3 down), while the sigma went from 3.96 to 4.03 mV. The core's bias was then taken from decks of its own, so that the bisection's transient no longer carries the core's 167 devices, which cut the time a Newton iteration by about a third. ngspice draws the kit's mismatch in the order in which it expands the instances, so without the core every sample draws other values for the detector and the comparator, and the 30 samples are a new fixed-seed set. Their sigma is 3.93 mV, and the nominal trips, which carry no draw, are 112.53, 111.12 and 117.21 mV at tt, ss_cold and ff_hot as with the clock change alone. Last, the bisection now starts over 85 to 145 mV on the same 0.47 mV grid, which its first three steps reached for every trip seen, and searches the whole range only when the trip lies outside. On the new set 28 of 30 samples read the same and two moved by one grid step (sigma 3.89 mV), and the nominal trips did not move.
+The threshold deck cost 4 to 5 CPU minutes a mismatch sample, 122 minutes for the row's 30 samples. Three cuts were adopted. Each bisection step now has a clock source of its own that pulses only in its burst, so that no clock breakpoints fall in the settling periods, and a burst's clock stops after its first low decision. VDET then settles about 0.02 mV higher than before, and 11 of 30 mismatch samples at tt and the nominal ss_cold trip moved by one 0.47 mV grid step (8 up, 3 down), while the sigma went from 3.96 to 4.03 mV. The core's bias was then taken from decks of its own, so that the bisection's transient no longer carries the core's 167 devices, which cut the time a Newton iteration by about a third. ngspice draws the kit's mismatch in the order in which it expands the instances, so without the core every sample draws other values for the detector and the comparator, and the 30 samples are a new fixed-seed set. Their sigma is 3.93 mV, and the nominal trips, which carry no draw, are 112.53, 111.12 and 117.21 mV at tt, ss_cold and ff_hot as with the clock change alone. Last, the bisection now starts over 85 to 145 mV on the same 0.47 mV grid, which its first three steps reached for every trip seen, and searches the whole range only when the trip lies outside. On the new set 28 of 30 samples read the same and two moved by one grid step (sigma 3.89 mV), and the nominal trips did not move. A copy of the tt deck with the first bracket moved to 130 to 190 mV, off the trip, fell back to the whole range and read 111.59 mV against 112.53 mV, two grid steps apart, because the detector arrives at each step with another history.
 
 Four further cuts were tried at tt and not kept. Deciding the six wide steps on every fourth phase, with the high end confirmed on 16 phases afterwards, read sample 3 at 115.34 mV against 114.87 mV, because the confirmation burst followed another history than step 3 and the trip lay within tens of microvolts of that step's amplitude. A 3 us step limit in place of 1 us moved the nominal trip from 112.53 to 113.46 mV. `.option bypass=1` took more iterations and moved the comparator's input split by millivolts. Bursts of 8 phases with XIN 4096 Hz above CLK took 13% less CPU over the 30 samples, but read 0.33 mV higher on average (12 samples the same, 14 one grid step up, 4 two steps up), because the detector's trough tracking depends on the frequency and XIN moved further from the crystal's.

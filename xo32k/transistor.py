@@ -108,7 +108,7 @@ def calibration_point(corner):
 
 def threshold_xin_mean(corner, amplitude=0.11):
     """XIN mean of the macro at the trip amplitude: the core's bias at code 7, lowered by n UT ln I0(A / n UT)
-    with n UT from a halving of the core current. Returns (mean, bias at code 7, n UT)."""
+    with n UT from the change of the bias between codes 7 and 3. Returns (mean, bias at code 7, n UT)."""
     xin_code7, _ = core_operating_point(corner, 7, "threshold_core")
     xin_code3, _ = core_operating_point(corner, 3, "threshold_core")
     slope = (xin_code7 - xin_code3) / math.log(7 / 3)

@@ -5,7 +5,7 @@ COSIM := build/cosim/xo_cal_cosim.so
 RTL := rtl/xo_cal.sv rtl/xo_cal_cosim.sv
 MODEL := build/model/xo_envelope.osdi
 
-.PHONY: all cosim model test signoff layout flow reset-ringing crossings threshold-300 settle-long mean-lag code-step noise clean
+.PHONY: all cosim model test signoff layout flow reset-ringing hold crossings threshold-300 settle-long mean-lag code-step noise clean
 
 all: cosim model layout
 	$(SIGNOFF) sim signoff/xo32k.toml top --corner tt
@@ -45,6 +45,10 @@ layout:
 # recorded outside CI, see doc/records/reset_ringing.md
 reset-ringing:
 	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/xo32k.toml reset_ringing --corner $$corner || exit 1; done
+
+# one dwell at k_s + 2 and at the top code, see doc/records/hold.md
+hold: layout
+	printf '%s\n' tt ss_cold ff_hot | xargs -P 3 -I {} $(SIGNOFF) sim signoff/xo32k.toml hold --corner {} --out build/hold/{}
 
 # crossed corners, each block's shortest bench, see doc/records/crossings.md
 CROSSINGS := ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives

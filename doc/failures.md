@@ -121,3 +121,7 @@ The `.ci/run` of that branch on a clean clone ended SIGNOFF FAIL on row main at 
 The threshold deck cost 4 to 5 CPU minutes a mismatch sample, 122 minutes for the row's 30 samples. Three cuts were adopted. Each bisection step now has a clock source of its own that pulses only in its burst, so that no clock breakpoints fall in the settling periods, and a burst's clock stops after its first low decision. VDET then settles about 0.02 mV higher than before, and 11 of 30 mismatch samples at tt and the nominal ss_cold trip moved by one 0.47 mV grid step (8 up, 3 down), while the sigma went from 3.96 to 4.03 mV. The core's bias was then taken from decks of its own, so that the bisection's transient no longer carries the core's 167 devices, which cut the time a Newton iteration by about a third. ngspice draws the kit's mismatch in the order in which it expands the instances, so without the core every sample draws other values for the detector and the comparator, and the 30 samples are a new fixed-seed set. Their sigma is 3.93 mV, and the nominal trips, which carry no draw, are 112.53, 111.12 and 117.21 mV at tt, ss_cold and ff_hot as with the clock change alone. Last, the bisection now starts over 85 to 145 mV on the same 0.47 mV grid, which its first three steps reached for every trip seen, and searches the whole range only when the trip lies outside. On the new set 28 of 30 samples read the same and two moved by one grid step (sigma 3.89 mV), and the nominal trips did not move. A copy of the tt deck with the first bracket moved to 130 to 190 mV, off the trip, fell back to the whole range and read 111.59 mV against 112.53 mV, two grid steps apart, because the detector arrives at each step with another history.
 
 Four further cuts were tried at tt and not kept. Deciding the six wide steps on every fourth phase, with the high end confirmed on 16 phases afterwards, read sample 3 at 115.34 mV against 114.87 mV, because the confirmation burst followed another history than step 3 and the trip lay within tens of microvolts of that step's amplitude. A 3 us step limit in place of 1 us moved the nominal trip from 112.53 to 113.46 mV. `.option bypass=1` took more iterations and moved the comparator's input split by millivolts. Bursts of 8 phases with XIN 4096 Hz above CLK took 13% less CPU over the 30 samples, but read 0.33 mV higher on average (12 samples the same, 14 one grid step up, 4 two steps up), because the detector's trough tracking depends on the frequency and XIN moved further from the crystal's.
+
+## Oscillation lost within one dwell at ff_hot
+
+Bench hold showed that at ff_hot the core could not hold its swing for one dwell, at the lock code (k_s + 2) and at the top code (record Hold for one dwell at the lock code and the top code). The swing grew for tens of milliseconds, then the XOUT mean ran up to VS, MP went into triode, VS rose towards VDD and the crystal rang down, to 103.6 mV at the lock code and 87.4 mV at the top code against a trip amplitude of 117.2 mV. The pseudo-resistor pair passes only femtoamperes, because one of its devices always sits at Vgs = 0, and the only other DC path at XIN was the reset switch's isolated p-well, tied to XIN, which is a diode to the switch's n+ diffusion on XOUT. As the swing grows, MN's rectified current pulls the XOUT mean down, the diode conducts at every peak of XIN - XOUT, and it takes charge out of XIN. At 70 C on fast silicon it pulled the XIN mean below the level at which MN carries the DAC current, and nothing could lift it again. The detector's reset switch had the same diode from XIN to the replica low-pass node. None of the CI benches saw it: the envelope runs last 400 cycles from preset slow nodes, the whole-macro runs end within a few milliseconds, the long run at the locked code was made at tt alone, and the envelope model's first-order lag of the XIN mean can rise as well as fall.

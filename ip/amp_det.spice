@@ -62,9 +62,9 @@ xcrep6 VSS VREP VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58
 xmean VDD VSS VBP ENB XIN VLP VLP mean_follower
 
 * reset switch
-* nfet only, pwell tied to xin as in pseudores
-xsw1 XIN RST RSW XIN sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xsw2 RSW RST VLP XIN sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* nfet only, pwell tied to the middle node as in pseudores
+xsw1 XIN RST RSW RSW sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xsw2 RSW RST VLP RSW sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * hold precharge
 * lifts both hold nodes above their level while RST_N is low, so that at release the followers pull them

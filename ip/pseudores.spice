@@ -12,11 +12,9 @@ xinvp RST RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218
 
 * reset switch
 * nfet only, since at XIN levels the pfet half of a transmission gate never turns on
-* each device sits in its own isolated pwell tied to A, because every source and drain has 1 TOhm (gbmin) to its bulk,
-* and with the bulk on VSS that pulls pA out of XIN, more than the pair can return at tt and ss
-* the pwell on A is also a diode to B: with B 0.35 V below A the open switch carries 2 pA at ss_cold and
-* 0.7 nA at ff_hot, so after a code step down it pulls the XIN mean down within ms, while a step up waits on the pair
-xsw1 A RST T A sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xsw2 T RST B A sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* both devices share an isolated pwell tied to their middle node, so that every path from A to B crosses a reverse-biased
+* junction and the open switch passes only leakage either way. A pwell on A or B is a diode that rectifies the swing.
+xsw1 A RST T T sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xsw2 T RST B T sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 .ends pseudores

@@ -1,6 +1,7 @@
 .include dac5.spice
 .include pierce_inv.spice
 .include pseudores.spice
+.include xout_servo.spice
 
 .subckt xo_core VDD VSS IBIAS XIN XOUT VBP RST_N D0 D1 D2 D3 D4
 
@@ -11,6 +12,7 @@ rstrap IBIAS VBP sky130_fd_pr__res_generic_m1 w=1 l=2
 xdac VDD VSS VBP VS D0 D1 D2 D3 D4 dac5
 xinv XIN XOUT VS VSS pierce_inv
 xbias XIN XOUT RST_N VDD VSS pseudores
+xservo VDD VSS VBP VS XIN XOUT xout_servo
 
 * load capacitors
 * 16 x 1.37 pF each side, 22 pF with the inverter gates and wiring

@@ -44,6 +44,17 @@ INVERTER_Y = 3.0
 BIT_X = -16.3
 XIN_LINE, XOUT_LINE = 10.0, 8.0
 
+# xout servo, right of the reset switch under the C_dec field
+SERVO_WELL = (19.6, 17.0, 103.0, 35.3)
+TAIL_X, TAIL_ROWS = 20.9, [33.4, 31.2, 29.0, 26.8]
+SPINE_X = TAIL_X + 4 * (20.0 + SD) + SD + 0.2
+WELL_TAP_Y = 25.75
+PAIR_Y, MIRROR_Y, OUT_Y, OUT_P_Y = 21.0, 14.4, 9.5, 22.6
+MID_HOLE = (59.0, 18.7, 101.09, 21.31)
+VBP_LINE = 5.0
+SERVO_VSS_X, SERVO_VDD_X = 99.5, 101.8
+SERVO_TRACKS = {"GMA": 16.4, "GMP": 17.0, "XLP": 17.6}
+
 # unit sources, bottom row first: the code bit of each unit, D for the bias diode
 DAC_ROWS = ["43424344", "342D1434", "43410243", "44342434"]
 TRACKS = ["VBP", "G0", "G1", "G2", "G3", "G4"]
@@ -453,7 +464,7 @@ def pseudores(drawing):
     drawing.rect("m2", b_x - 0.16, XOUT_LINE - 0.16, b_x + 0.16, middle)
     drawing.rect("m2", PIN_X - 0.16, XOUT_LINE - 0.16, b_x + 0.16, XOUT_LINE + 0.16)
 
-    # reset switch, 4.5 um clear of the pair's wells, its bulk tied to XIN by a p tap
+    # reset switch, 4.5 um clear of the pair's wells, its bulk tied to its middle node by a p tap
     w, l = RESET_SWITCH
     hole_x = b_edge + 4.5 + 1.03
     ptap = (hole_x + 0.15, hole_x + 0.56)
@@ -462,10 +473,14 @@ def pseudores(drawing):
     drawing.tap("p", ptap[0], ys - 0.2, ptap[1], ys + w + 0.2)
     mos = Mos(drawing, "n", ptap[1] + 0.27, ys, w, l, 2, poly=(0.13, 0.17))
     tap_x = (ptap[0] + ptap[1]) / 2
-    drawing.rect("li", tap_x, mos.li_low, mos.columns[0] + 0.085, mos.li_high)
-    drawing.via(tap_x, ys + w / 2, "li", "m3", bottom_pad=False)
-    drawing.rect("m3", tap_x - 0.25, ys + w / 2, tap_x + 0.25, XIN_LINE + 0.25)
-    drawing.rect("m3", -PIN_X - 0.25, XIN_LINE - 0.25, tap_x + 0.25, XIN_LINE + 0.25)
+    middle_x = mos.columns[1]
+    drawing.rect("li", tap_x - 0.085, ys - 0.4, tap_x + 0.085, ys - 0.1)
+    drawing.rect("li", tap_x - 0.085, ys - 0.4, middle_x + 0.085, ys - 0.23)
+    drawing.rect("li", middle_x - 0.085, ys - 0.4, middle_x + 0.085, mos.li_low)
+    xin_x = mos.columns[0]
+    drawing.via(xin_x, ys + w / 2, "li", "m3", bottom_pad=False)
+    drawing.rect("m3", xin_x - 0.25, ys + w / 2, xin_x + 0.25, XIN_LINE + 0.25)
+    drawing.rect("m3", -PIN_X - 0.25, XIN_LINE - 0.25, xin_x + 0.25, XIN_LINE + 0.25)
     bar = ys + w + 0.17
     drawing.rect("poly", mos.gates[0], bar, mos.gates[1] + l, bar + 0.33)
     for n in range(2):
@@ -496,6 +511,239 @@ def pseudores(drawing):
     drawing.label("m2", "RST_N", rst_n, 0.6)
     drawing.rect("m2", gate - 0.16, bar + 0.165, gate + 0.16, 12.66)
     drawing.rect("m2", gate - 0.16, 12.34, rst + 0.16, 12.66)
+    return xin_x
+
+
+def servo_well(drawing):
+    """One n-well on VDD over a deep n-well, with a hole for the upper divider's p-well and a tap row along the
+    tails."""
+    well = db.Box(*map(grid, SERVO_WELL))
+    drawing.shapes["nwell"].insert(db.Region(well) - db.Region(db.Box(*map(grid, MID_HOLE))))
+
+    # the deep n-well spans the whole well, so the pfets need no 4.5 um clearance from the divider's p-well
+    x1, y1, x2, y2 = SERVO_WELL
+    drawing.rect("dnwell", x1 + 0.4, y1 + 0.4, x2 - 0.4, y2 - 0.4)
+    drawing.tap("n", TAIL_X - 0.68, WELL_TAP_Y, SERVO_VDD_X + 0.2, WELL_TAP_Y + 0.41, 0.5)
+    drawing.tap("n", TAIL_X - 0.68, WELL_TAP_Y + 0.41, TAIL_X - 0.27, TAIL_ROWS[0] + 1.0, 0.5)
+    drawing.rect("li", TAIL_X - 0.56, WELL_TAP_Y + 0.12, TAIL_X - 0.39, WELL_TAP_Y + 0.6)
+
+    # vdd down the right side
+    x, y = SERVO_VDD_X, WELL_TAP_Y + 0.205
+    drawing.via(x, y, "li", "m2")
+    drawing.rect("m2", x - 0.16, VDD_RAIL, x + 0.16, y)
+    drawing.via(x, VDD_RAIL, "m2", "m3")
+
+
+def tails(drawing):
+    """The two tails, eight l=20 units each, folded over two rows with their gates on one poly spine on VBP."""
+    rows = [Mos(drawing, "p", TAIL_X, y, 1.0, 20.0, 4, poly=(0.5, 0.13)) for y in TAIL_ROWS]
+    tap_x = TAIL_X - 0.475
+    for mos, y in zip(rows, TAIL_ROWS):
+        drawing.rect("poly", mos.gates[0], y - 0.5, SPINE_X + 0.33, y - 0.17)
+    for mos in (rows[0], rows[3]):
+        drawing.rect("li", tap_x, mos.li_low, mos.columns[0] + 0.085, mos.li_low + 0.17)
+    for mos in (rows[1], rows[2]):
+        mos.strap(drawing, 0)
+
+    # each tail turns at the right end
+    for upper, lower in ((rows[0], rows[1]), (rows[2], rows[3])):
+        x = upper.columns[4]
+        drawing.rect("li", x - 0.085, min(upper.li_low, lower.li_low), x + 0.085, max(upper.li_high, lower.li_high))
+
+    # vbp up from the dac's bus
+    contact = (SPINE_X + 0.165, WELL_TAP_Y + 0.1)
+    drawing.rect("poly", SPINE_X, contact[1] - 0.25, SPINE_X + 0.33, TAIL_ROWS[0] - 0.17)
+    drawing.poly_contact(*contact)
+    drawing.via(*contact, "li", "m3", bottom_pad=False)
+    drawing.rect("m3", contact[0] - 0.2, VBP_LINE - 0.2, contact[0] + 0.2, contact[1])
+    return rows[1].columns[0], rows[2].columns[0]
+
+
+def servo_pairs(drawing, lp_tail, gm_tail):
+    """The low-pass pair (XOUT against XLP) and the transconductor pair (XLP against VMID), with the MOS
+    capacitor on XLP."""
+    lp = Mos(drawing, "p", 22.0, PAIR_Y, 4.0, 4.0, 2, poly=(0.5, 0.13))
+    gm = Mos(drawing, "p", 33.5, PAIR_Y, 4.0, 4.0, 2, poly=(0.5, 0.13))
+    cap = Mos(drawing, "p", 45.0, PAIR_Y - 0.6, 5.0, 10.0, 1, poly=(0.5, 0.13))
+
+    # xout onto the input gate from above
+    top = PAIR_Y + 4.335
+    drawing.rect("poly", lp.gates[0], PAIR_Y + 4.0, lp.gates[0] + 4.0, PAIR_Y + 4.5)
+    drawing.poly_contact(lp.gate_centre(0), top)
+    drawing.via(lp.gate_centre(0), top, "li", "m2", bottom_pad=False)
+    drawing.rect("m2", PIN_X - 0.16, top - 0.16, lp.gate_centre(0) + 0.16, top + 0.16)
+
+    # xlp on one bar under both pairs, tied to the feedback drain
+    low = PAIR_Y - 0.335
+    xlp = lp.columns[2]
+    drawing.rect("poly", lp.gates[1], PAIR_Y - 0.5, gm.gates[0] + 4.0, PAIR_Y - 0.17)
+    drawing.poly_contact(xlp, low)
+    drawing.rect("li", xlp - 0.085, low, xlp + 0.085, lp.li_low)
+    drawing.via(xlp, low, "li", "m1", bottom_pad=False)
+    track = SERVO_TRACKS["XLP"]
+    drawing.rect("m1", xlp - 0.145, track, xlp + 0.145, low)
+    drawing.via(xlp, track, "m1", "m2")
+    cap_gate = (cap.gate_centre(0), cap.y0 - 0.335)
+    drawing.poly_contact(*cap_gate)
+    drawing.via(*cap_gate, "li", "m1", bottom_pad=False)
+    drawing.rect("m1", cap_gate[0] - 0.145, track, cap_gate[0] + 0.145, cap_gate[1])
+    drawing.via(cap_gate[0], track, "m1", "m2")
+    drawing.rect("m2", xlp - 0.16, track - 0.16, cap_gate[0] + 0.16, track + 0.16)
+    for x in cap.columns:
+        drawing.rect("li", x - 0.085, cap.li_high - 0.1, x + 0.085, WELL_TAP_Y + 0.2)
+
+    # vmid onto the reference gate from below
+    vmid = gm.gate_centre(1)
+    drawing.poly_contact(vmid, low)
+    drawing.via(vmid, low, "li", "m2", bottom_pad=False)
+
+    # tails in from the left ends of their rows
+    x, y = lp.columns[1], TAIL_ROWS[1] + 0.5
+    high = lp.strap(drawing, 1)[1]
+    drawing.rect("m1", x - 0.145, high - 0.1, x + 0.145, y + 0.145)
+    drawing.rect("m1", lp_tail - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    x, y = gm.columns[1], TAIL_ROWS[2] + 0.5
+    high = gm.strap(drawing, 1)[1]
+    drawing.rect("m1", x - 0.145, high - 0.1, x + 0.145, y)
+    for end in (x, gm_tail):
+        drawing.via(end, y, "m1", "m2")
+    drawing.rect("m2", gm_tail - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+    # drains down to the mirrors
+    ends = {}
+    for mos, column, net in ((lp, 0, "LPM"), (gm, 0, "GMA"), (gm, 2, "GMB")):
+        ends[net] = (mos.columns[column], mos.strap(drawing, column)[0])
+    return ends, (vmid, low)
+
+
+def mirror(drawing, x0, y, l, fingers, contact_x):
+    """An nfet strip on one gate bar above it, diode-connected at its first column by a contact at contact_x."""
+    mos = Mos(drawing, "n", x0, y, 1.0, l, fingers, poly=(0.13, 0.5))
+    bar = y + 1.335
+    drawing.rect("poly", min(mos.gates[0], contact_x - 0.215), y + 1.17, mos.gates[-1] + l, y + 1.5)
+    drawing.poly_contact(contact_x, bar)
+    x = mos.columns[0]
+    drawing.rect("li", x - 0.085, mos.li_low, x + 0.085, y + 1.5)
+    drawing.rect("li", x - 0.085, y + 1.17, contact_x + 0.165, y + 1.5)
+    return mos, bar
+
+
+def mirrors(drawing, ends):
+    """The nfet mirrors under the pairs, sources on a p tap row on VSS."""
+    tap_y = MIRROR_Y - 1.2
+    x = SERVO_VSS_X
+    drawing.tap("p", 21.0, tap_y, x + 0.3, tap_y + 0.41, 1.0)
+    drawing.via(x, tap_y + 0.205, "li", "m2")
+    drawing.rect("m2", x - 0.16, VSS_RAIL, x + 0.16, tap_y + 0.205)
+    drawing.via(x, VSS_RAIL, "m2", "m3")
+    lpm, lpm_bar = mirror(drawing, 21.0, MIRROR_Y, 8.0, 2, ends["LPM"][0])
+    gmb, gmb_bar = mirror(drawing, 39.0, MIRROR_Y, 8.0, 2, ends["GMB"][0])
+    for mos in (lpm, gmb):
+        x = mos.columns[1]
+        drawing.rect("li", x - 0.085, tap_y + 0.12, x + 0.085, mos.li_low)
+
+    # diodes up to the pair drains
+    for (x, high), bar in ((ends["LPM"], lpm_bar), (ends["GMB"], gmb_bar)):
+        drawing.via(x, bar, "li", "m1", bottom_pad=False)
+        drawing.rect("m1", x - 0.145, bar, x + 0.145, high + 0.1)
+
+    # xlp, gmp and gma onto their tracks
+    for mos, net in ((lpm, "XLP"), (gmb, "GMP")):
+        x, track = mos.columns[2], SERVO_TRACKS[net]
+        high = mos.strap(drawing, 2)[1]
+        drawing.rect("m1", x - 0.145, high - 0.1, x + 0.145, track)
+        drawing.via(x, track, "m1", "m2")
+    x, high = ends["GMA"]
+    track = SERVO_TRACKS["GMA"]
+    drawing.rect("m1", x - 0.145, track, x + 0.145, high + 0.1)
+    drawing.via(x, track, "m1", "m2")
+    return {"GMA": x, "GMP": gmb.columns[2]}
+
+
+def divider(drawing, vmid_gate):
+    """The mid-rail divider: the upper stack in the isolated p-well on VMID, the lower one in the substrate."""
+    hole_x, hole_y = MID_HOLE[0], MID_HOLE[1]
+    y = hole_y + 0.6
+    upper = Mos(drawing, "n", hole_x + 0.83, y, 1.0, 20.0, 2, poly=(0.5, 0.13))
+
+    # p-well tap along the top, on the source
+    drawing.tap("p", hole_x + 0.3, y + 1.4, upper.x1, y + 1.81, 1.0)
+    x = upper.columns[0]
+    drawing.rect("li", x - 0.085, upper.li_low, x + 0.085, y + 1.6)
+
+    # vs on the drain and both gates
+    vs_x = upper.columns[2]
+    drawing.rect("poly", upper.gates[0], y - 0.5, vs_x + 0.185, y - 0.17)
+    drawing.poly_contact(vs_x, y - 0.335)
+    drawing.rect("li", vs_x - 0.085, y - 0.335, vs_x + 0.085, upper.li_low)
+    drawing.via(vs_x, y + 0.5, "li", "m3", bottom_pad=False)
+    drawing.rect("m3", vs_x - 0.2, y + 0.5, vs_x + 0.2, VS_LINE + 0.2)
+    drawing.rect("m3", -1.5, VS_LINE - 0.2, vs_x + 0.2, VS_LINE + 0.2)
+    drawing.via(-1.5, VS_LINE, "m2", "m3")
+
+    # lower stack, diode-connected on vmid, its source on the mirrors' tap row
+    lower, bar = mirror(drawing, 57.5, MIRROR_Y, 20.0, 2, 57.645)
+    x = lower.columns[2]
+    drawing.rect("li", x - 0.085, MIRROR_Y - 1.08, x + 0.085, lower.li_low)
+
+    # vmid joins the p-well, the lower stack and the reference gate
+    vmid_x = lower.columns[0]
+    drawing.via(vmid_x, bar, "li", "m1", bottom_pad=False)
+    drawing.rect("m1", vmid_x - 0.145, bar, vmid_x + 0.145, vmid_gate[1])
+    drawing.via(vmid_x, vmid_gate[1], "m1", "m2")
+    drawing.rect("m2", vmid_gate[0] - 0.16, vmid_gate[1] - 0.16, vmid_x + 0.16, vmid_gate[1] + 0.16)
+    drawing.via(upper.columns[0], y + 0.5, "li", "m1", bottom_pad=False)
+    drawing.rect("m1", vmid_x - 0.145, y + 0.355, upper.columns[0] + 0.145, y + 0.645)
+
+
+def servo_outputs(drawing, track_ends, xin_x):
+    """The output stacks into XIN, each with its diode at the far end: GMA on the nfets, GMP on the pfets."""
+    nfet = Mos(drawing, "n", 57.0, OUT_Y, 1.0, 8.0, 5, poly=(0.5, 0.13))
+    pfet = Mos(drawing, "p", 59.3, OUT_P_Y, 1.0, 8.0, 5, poly=(0.13, 0.5))
+    n_bar, p_bar = OUT_Y - 0.335, OUT_P_Y + 1.335
+    drawing.rect("poly", nfet.gates[0], OUT_Y - 0.5, nfet.columns[5] + 0.185, OUT_Y - 0.17)
+    drawing.rect("poly", pfet.gates[0], OUT_P_Y + 1.17, pfet.columns[5] + 0.185, OUT_P_Y + 1.5)
+    for mos, bar in ((nfet, n_bar), (pfet, p_bar)):
+        x = mos.columns[5]
+        drawing.poly_contact(x, bar)
+        drawing.rect("li", x - 0.085, min(bar, mos.li_low), x + 0.085, max(bar, mos.li_high))
+
+    # sources on the tap rows
+    tap_y = OUT_Y - 1.6
+    drawing.tap("p", 57.0, tap_y, SERVO_VSS_X + 0.3, tap_y + 0.41, 1.0)
+    drawing.via(SERVO_VSS_X, tap_y + 0.205, "li", "m2")
+    x = nfet.columns[4]
+    drawing.rect("li", x - 0.085, tap_y + 0.12, x + 0.085, nfet.li_low)
+    x = pfet.columns[4]
+    drawing.rect("li", x - 0.085, pfet.li_high - 0.1, x + 0.085, WELL_TAP_Y + 0.2)
+
+    # gates from their tracks
+    for mos, bar, net in ((nfet, n_bar, "GMA"), (pfet, p_bar, "GMP")):
+        x, track = mos.gate_centre(0), SERVO_TRACKS[net]
+        drawing.poly_contact(x, bar)
+        drawing.via(x, bar, "li", "m2", bottom_pad=False)
+        drawing.rect("m2", x - 0.16, min(bar, track) - 0.16, x + 0.16, max(bar, track) + 0.16)
+        drawing.rect("m2", track_ends[net] - 0.16, track - 0.16, x + 0.16, track + 0.16)
+
+    # drains onto xin
+    n_x, p_x = nfet.columns[0], pfet.columns[0]
+    drawing.via(n_x, XIN_LINE, "li", "m3", bottom_pad=False)
+    drawing.via(p_x, OUT_P_Y + 0.5, "li", "m3", bottom_pad=False)
+    drawing.rect("m3", xin_x - 0.25, XIN_LINE - 0.25, p_x + 0.25, XIN_LINE + 0.25)
+    drawing.rect("m3", p_x - 0.25, XIN_LINE - 0.25, p_x + 0.25, OUT_P_Y + 0.5)
+
+
+def servo(drawing, buses, xin_x):
+    servo_well(drawing)
+    lp_tail, gm_tail = tails(drawing)
+    ends, vmid_gate = servo_pairs(drawing, lp_tail, gm_tail)
+    track_ends = mirrors(drawing, ends)
+    divider(drawing, vmid_gate)
+    servo_outputs(drawing, track_ends, xin_x)
+
+    # vbp across from the dac
+    drawing.via(buses["VBP"], VBP_LINE, "m1", "m3")
+    drawing.rect("m3", buses["VBP"], VBP_LINE - 0.2, SPINE_X + 0.365, VBP_LINE + 0.2)
 
 
 def draw():
@@ -508,7 +756,8 @@ def draw():
     strap(drawing, buses)
     bit_inverters(drawing)
     pierce(drawing)
-    pseudores(drawing)
+    xin_x = pseudores(drawing)
+    servo(drawing, buses, xin_x)
     return drawing
 
 

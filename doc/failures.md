@@ -125,3 +125,7 @@ Four further cuts were tried at tt and not kept. Deciding the six wide steps on 
 ## Oscillation lost within one dwell at ff_hot
 
 Bench hold showed that at ff_hot the core could not hold its swing for one dwell, at the lock code (k_s + 2) and at the top code (record Hold for one dwell at the lock code and the top code). The swing grew for tens of milliseconds, then the XOUT mean ran up to VS, MP went into triode, VS rose towards VDD and the crystal rang down, to 103.6 mV at the lock code and 87.4 mV at the top code against a trip amplitude of 117.2 mV. The pseudo-resistor pair passes only femtoamperes, because one of its devices always sits at Vgs = 0, and the only other DC path at XIN was the reset switch's isolated p-well, tied to XIN, which is a diode to the switch's n+ diffusion on XOUT. As the swing grows, MN's rectified current pulls the XOUT mean down, the diode conducts at every peak of XIN - XOUT, and it takes charge out of XIN. At 70 C on fast silicon it pulled the XIN mean below the level at which MN carries the DAC current, and nothing could lift it again. The detector's reset switch had the same diode from XIN to the replica low-pass node. None of the CI benches saw it: the envelope runs last 400 cycles from preset slow nodes, the whole-macro runs end within a few milliseconds, the long run at the locked code was made at tt alone, and the envelope model's first-order lag of the XIN mean can rise as well as fall.
+
+## Servo layout rule slips
+
+The first drawing of the XOUT servo failed DRC in three places. The upper divider stack is 41 um long in its isolated p-well, and its only p-tap sat at one end, so the far diffusion lay more than 15 um from a tap (Magic's LU.2.1). The tap now runs along the whole stack. The two n-tap rows of the servo's well overlapped, so their contacts collided (licon.2), and the vertical row now starts where the horizontal one ends. Two li joins, from the reset switch's p-tap to its middle node and between those two tap rows, stopped 0.03 and 0.12 um short of the tap's own li (li.3).

@@ -45,9 +45,12 @@ xbias xin xout rst_n vdd 0 pseudores
 xservo vdd 0 vbp vs xin sense xout_servo
 xc1 xin 0 load_bank
 xc2 xout 0 load_bank
-lbreak xout sense 1e12
+lbreak xout sense 1e10
 vtest test 0 dc 0 ac 1
-cinject test sense 1e6
+cinject test sense 1e-3
+
+* the default solver's pivoting left the ac solution noisy above a few hundred Hz at ff_hot, klu does not
+.option klu
 
 * crystal with the board stray, the motional branch and c0 removed when crystal=0
 rm xin m1 70k
@@ -60,26 +63,47 @@ cstray xin xout 1.5p
 
 .control
 let worst = 180
+let faults = 0
 foreach held 1 0
   alterparam crystal=$held
   foreach level 3 8 31
     alterparam code=$level
     reset
-    ac dec 20 0.1 1e6
+
+    * the loop must hold xout near vs / 2 in dc, or the ac figures are of another circuit
+    op
+    let offset_mv = (v(xout) - v(vs) / 2) * 1e3
+    echo "crystal $held code $level: xout $&offset_mv mV from vs / 2"
+    if abs(offset_mv) gt 50
+      let faults = faults + 1
+    end
+
+    * up to 10 kHz, below the crystal's resonance, where the loop runs through the oscillator itself
+    ac dec 20 10 10k
     let loop = -v(xout)/v(sense)
     let loop_mag = mag(loop)
     let loop_phase = cph(loop)*180/pi
+    let points = length(loop_mag)
+    let above = loop_mag gt 1
+    let flips = mean(abs(above[0,points-2] - above[1,points-1])) * (points - 1)
+    if flips ne 1 or above[0] eq 0
+      let faults = faults + 1
+    end
     meas ac unity_hz when loop_mag=1 fall=1
     meas ac unity_phase find loop_phase at=unity_hz
     let margin = 180 + unity_phase
-    let dc_gain_db = db(loop_mag[0])
-    echo "crystal $held code $level: dc gain $&dc_gain_db dB, unity $&unity_hz Hz, margin $&margin deg"
+    let gain_10hz_db = db(loop_mag[0])
+    echo "crystal $held code $level: gain at 10 Hz $&gain_10hz_db dB, unity $&unity_hz Hz, margin $&margin deg, unity crossings $&flips"
     if margin < worst
       let worst = margin
     end
   end
 end
-let phase_margin_deg = worst
-print phase_margin_deg
+if faults eq 0
+  let phase_margin_deg = worst
+  print phase_margin_deg
+else
+  echo "no phase margin: $&faults cases had xout off vs / 2 or a loop gain that does not cross unity once"
+end
 .endc
 .end

@@ -45,15 +45,15 @@ BIT_X = -16.3
 XIN_LINE, XOUT_LINE = 10.0, 8.0
 
 # xout servo, right of the reset switch under the C_dec field
-SERVO_WELL = (19.6, 17.0, 103.0, 35.3)
-TAIL_X, TAIL_ROWS = 20.9, [33.4, 31.2, 29.0, 26.8]
+SERVO_WELL = (10.0, 15.7, 103.0, 35.3)
+TAIL_X, TAIL_ROWS = 20.9, [33.9 - 3.14 * (n // 2) - 1.67 * (n % 2) - 0.6 * (n > 3) for n in range(12)]
 SPINE_X = TAIL_X + 4 * (20.0 + SD) + SD + 0.2
-WELL_TAP_Y = 25.75
-PAIR_Y, MIRROR_Y, OUT_Y, OUT_P_Y = 21.0, 14.4, 9.5, 22.6
-MID_HOLE = (59.0, 18.7, 101.09, 21.31)
-VBP_LINE = 5.0
-SERVO_VSS_X, SERVO_VDD_X = 99.5, 101.8
-SERVO_TRACKS = {"GMA": 16.4, "GMP": 17.0, "XLP": 17.6}
+WELL_TAP_Y = TAIL_ROWS[3] - 0.74
+LP_ORIGIN, CAP_ORIGIN, GM_ORIGIN = (12.0, 32.3), (10.5, 23.0), (11.0, 16.6)
+LOW_TAP_Y, DIVIDER_Y, MIRROR_Y = 2.7, 3.8, 6.6
+MID_HOLE = (59.0, 12.0, 101.09, 14.61)
+VBP_LINE, SERVO_VSS_X, SERVO_VDD_X = 5.0, 99.5, 101.8
+SERVO_TRACKS = {"LPM": 13.3, "GMA": 13.9, "XLP": 14.5, "VMID": 15.1}
 
 # unit sources, bottom row first: the code bit of each unit, D for the bias diode
 DAC_ROWS = ["43424344", "342D1434", "43410243", "44342434"]
@@ -515,17 +515,17 @@ def pseudores(drawing):
 
 
 def servo_well(drawing):
-    """One n-well on VDD over a deep n-well, with a hole for the upper divider's p-well and a tap row along the
-    tails."""
-    well = db.Box(*map(grid, SERVO_WELL))
-    drawing.shapes["nwell"].insert(db.Region(well) - db.Region(db.Box(*map(grid, MID_HOLE))))
+    """The n-well on VDD over the tails and the input devices, reaching down around the upper divider's p-well,
+    with one tap row across the tails."""
+    protrusion = (MID_HOLE[0] - 1.43, MID_HOLE[1] - 1.43, SERVO_WELL[2], SERVO_WELL[1])
+    well = db.Region(db.Box(*map(grid, SERVO_WELL))) + db.Region(db.Box(*map(grid, protrusion)))
+    drawing.shapes["nwell"].insert(well.merged() - db.Region(db.Box(*map(grid, MID_HOLE))))
 
-    # the deep n-well spans the whole well, so the pfets need no 4.5 um clearance from the divider's p-well
-    x1, y1, x2, y2 = SERVO_WELL
-    drawing.rect("dnwell", x1 + 0.4, y1 + 0.4, x2 - 0.4, y2 - 0.4)
-    drawing.tap("n", TAIL_X - 0.68, WELL_TAP_Y, SERVO_VDD_X + 0.2, WELL_TAP_Y + 0.41, 0.5)
-    drawing.tap("n", TAIL_X - 0.68, WELL_TAP_Y + 0.41, TAIL_X - 0.27, TAIL_ROWS[0] + 1.0, 0.5)
-    drawing.rect("li", TAIL_X - 0.56, WELL_TAP_Y + 0.12, TAIL_X - 0.39, WELL_TAP_Y + 0.6)
+    # deep n-well under the hole only: the well's foot is 4.6 um above the reset switch's deep n-well, short of
+    # the 6.3 um between two deep n-wells
+    x1, y1, x2, y2 = MID_HOLE
+    drawing.rect("dnwell", x1 - 1.03, y1 - 1.03, x2 + 1.03, y2 + 1.03)
+    drawing.tap("n", SERVO_WELL[0] + 0.4, WELL_TAP_Y, SPINE_X - 0.25, WELL_TAP_Y + 0.41, 0.5)
 
     # vdd down the right side
     x, y = SERVO_VDD_X, WELL_TAP_Y + 0.205
@@ -535,85 +535,101 @@ def servo_well(drawing):
 
 
 def tails(drawing):
-    """The two tails, eight l=20 units each, folded over two rows with their gates on one poly spine on VBP."""
-    rows = [Mos(drawing, "p", TAIL_X, y, 1.0, 20.0, 4, poly=(0.5, 0.13)) for y in TAIL_ROWS]
-    tap_x = TAIL_X - 0.475
-    for mos, y in zip(rows, TAIL_ROWS):
-        drawing.rect("poly", mos.gates[0], y - 0.5, SPINE_X + 0.33, y - 0.17)
-    for mos in (rows[0], rows[3]):
-        drawing.rect("li", tap_x, mos.li_low, mos.columns[0] + 0.085, mos.li_low + 0.17)
-    for mos in (rows[1], rows[2]):
-        mos.strap(drawing, 0)
+    """Both tails snake through twelve rows of four l=20 units, pairs of rows sharing a gate bar on VBP, from the
+    tap row outwards: the low-pass tail up to row 0, the transconductor tail down to row 11."""
+    rows = []
+    for n, y in enumerate(TAIL_ROWS):
+        rows.append(Mos(drawing, "p", TAIL_X, y, 1.0, 20.0, 4, poly=(0.13, 0.5) if n % 2 else (0.5, 0.13)))
+    for y in TAIL_ROWS[::2]:
+        drawing.rect("poly", rows[0].gates[0], y - 0.5, SPINE_X + 0.33, y - 0.17)
 
-    # each tail turns at the right end
-    for upper, lower in ((rows[0], rows[1]), (rows[2], rows[3])):
-        x = upper.columns[4]
-        drawing.rect("li", x - 0.085, min(upper.li_low, lower.li_low), x + 0.085, max(upper.li_high, lower.li_high))
+    # turns across a bar at the right, across a gap at the left
+    for upper in range(11):
+        if upper == 3:
+            continue
+        a, b = rows[upper], rows[upper + 1]
+        x = a.columns[4 if upper % 2 == 0 else 0]
+        drawing.rect("li", x - 0.085, b.li_low, x + 0.085, a.li_high)
 
-    # vbp up from the dac's bus
-    contact = (SPINE_X + 0.165, WELL_TAP_Y + 0.1)
+    # first units onto the tap row
+    x = rows[0].columns[0]
+    drawing.rect("li", x - 0.085, rows[4].li_high - 0.1, x + 0.085, WELL_TAP_Y + 0.3)
+    drawing.rect("li", x - 0.085, WELL_TAP_Y + 0.11, x + 0.085, rows[3].li_low + 0.1)
+
+    # vbp up from the dac's line to the foot of the spine
+    contact = (SPINE_X + 0.165, TAIL_ROWS[-1] - 0.5)
     drawing.rect("poly", SPINE_X, contact[1] - 0.25, SPINE_X + 0.33, TAIL_ROWS[0] - 0.17)
     drawing.poly_contact(*contact)
     drawing.via(*contact, "li", "m3", bottom_pad=False)
     drawing.rect("m3", contact[0] - 0.2, VBP_LINE - 0.2, contact[0] + 0.2, contact[1])
-    return rows[1].columns[0], rows[2].columns[0]
+    return rows[0], rows[-1]
 
 
-def servo_pairs(drawing, lp_tail, gm_tail):
-    """The low-pass pair (XOUT against XLP) and the transconductor pair (XLP against VMID), with the MOS
-    capacitor on XLP."""
-    lp = Mos(drawing, "p", 22.0, PAIR_Y, 4.0, 4.0, 2, poly=(0.5, 0.13))
-    gm = Mos(drawing, "p", 33.5, PAIR_Y, 4.0, 4.0, 2, poly=(0.5, 0.13))
-    cap = Mos(drawing, "p", 45.0, PAIR_Y - 0.6, 5.0, 10.0, 1, poly=(0.5, 0.13))
+def input_column(drawing, lp_end, gm_end):
+    """Left of the tails: the low-pass pair on top, the MOS capacitor on XLP, the transconductor pair below.
+    Returns the x of each net's drop to the channel under the well."""
+    lp = Mos(drawing, "p", *LP_ORIGIN, 2.0, 2.0, 2, poly=(0.5, 0.13))
+    cap = Mos(drawing, "p", *CAP_ORIGIN, 3.0, 5.0, 1, poly=(0.5, 0.13))
+    gm = Mos(drawing, "p", *GM_ORIGIN, 4.0, 4.0, 2, poly=(0.13, 0.5))
 
-    # xout onto the input gate from above
-    top = PAIR_Y + 4.335
-    drawing.rect("poly", lp.gates[0], PAIR_Y + 4.0, lp.gates[0] + 4.0, PAIR_Y + 4.5)
-    drawing.poly_contact(lp.gate_centre(0), top)
-    drawing.via(lp.gate_centre(0), top, "li", "m2", bottom_pad=False)
-    drawing.rect("m2", PIN_X - 0.16, top - 0.16, lp.gate_centre(0) + 0.16, top + 0.16)
+    # low-pass pair: diode on XLP at the left, XOUT on the right gate in metal3 from its pin line
+    low = lp.y0 - 0.335
+    xlp = lp.gate_centre(0)
+    for n in range(2):
+        drawing.poly_contact(lp.gate_centre(n), low)
+    x = lp.columns[0]
+    drawing.rect("li", x - 0.085, low - 0.085, x + 0.085, lp.li_low)
+    drawing.rect("li", x - 0.085, low - 0.085, xlp, low + 0.085)
+    xout = lp.gate_centre(1)
+    drawing.via(xout, low, "li", "m3", bottom_pad=False)
+    drawing.via(PIN_X, low, "m2", "m3")
+    drawing.rect("m3", PIN_X - 0.25, low - 0.25, xout + 0.25, low + 0.25)
 
-    # xlp on one bar under both pairs, tied to the feedback drain
-    low = PAIR_Y - 0.335
-    xlp = lp.columns[2]
-    drawing.rect("poly", lp.gates[1], PAIR_Y - 0.5, gm.gates[0] + 4.0, PAIR_Y - 0.17)
-    drawing.poly_contact(xlp, low)
-    drawing.rect("li", xlp - 0.085, low, xlp + 0.085, lp.li_low)
-    drawing.via(xlp, low, "li", "m1", bottom_pad=False)
-    track = SERVO_TRACKS["XLP"]
-    drawing.rect("m1", xlp - 0.145, track, xlp + 0.145, low)
-    drawing.via(xlp, track, "m1", "m2")
-    cap_gate = (cap.gate_centre(0), cap.y0 - 0.335)
-    drawing.poly_contact(*cap_gate)
-    drawing.via(*cap_gate, "li", "m1", bottom_pad=False)
-    drawing.rect("m1", cap_gate[0] - 0.145, track, cap_gate[0] + 0.145, cap_gate[1])
-    drawing.via(cap_gate[0], track, "m1", "m2")
-    drawing.rect("m2", xlp - 0.16, track - 0.16, cap_gate[0] + 0.16, track + 0.16)
+    # low-pass tail over the top into row 0
+    x, y = lp.columns[1], lp.y0 + 2.25
+    drawing.rect("li", x - 0.085, lp.li_high - 0.1, x + 0.085, y + 0.085)
+    drawing.rect("li", x - 0.085, y - 0.085, lp_end.columns[0] + 0.085, y + 0.085)
+
+    # xlp straight down through the capacitor's gate and the transconductor's left gate
+    cap_gate = cap.y0 - 0.335
+    drawing.poly_contact(xlp, cap_gate)
+    gm_top = gm.y0 + 4.335
+    for n in range(2):
+        drawing.poly_contact(gm.gate_centre(n), gm_top)
+    for y in (low, cap_gate, gm_top):
+        drawing.via(xlp, y, "li", "m2", bottom_pad=False)
+    drawing.rect("m2", xlp - 0.16, SERVO_TRACKS["XLP"], xlp + 0.16, low)
     for x in cap.columns:
-        drawing.rect("li", x - 0.085, cap.li_high - 0.1, x + 0.085, WELL_TAP_Y + 0.2)
+        drawing.rect("li", x - 0.085, cap.li_high - 0.1, x + 0.085, WELL_TAP_Y + 0.3)
 
-    # vmid onto the reference gate from below
+    # lpm from the right drain
+    x = lp.columns[2]
+    drawing.via(x, lp.y0 + 1.0, "li", "m2")
+    drawing.rect("m2", x - 0.16, SERVO_TRACKS["LPM"], x + 0.16, lp.y0 + 1.0)
+    drops = {"XLP": xlp, "LPM": x}
+
+    # transconductor: vmid from the right gate, gma from the left drain, xin in metal3 from the right drain
     vmid = gm.gate_centre(1)
-    drawing.poly_contact(vmid, low)
-    drawing.via(vmid, low, "li", "m2", bottom_pad=False)
+    drawing.via(vmid, gm_top, "li", "m2", bottom_pad=False)
+    drawing.rect("m2", vmid - 0.16, SERVO_TRACKS["VMID"], vmid + 0.16, gm_top)
+    x, middle = gm.columns[0], gm.y0 + 2.0
+    gm.strap(drawing, 0)
+    drawing.via(x, middle, "m1", "m2")
+    drawing.rect("m2", x - 0.16, SERVO_TRACKS["GMA"], x + 0.16, middle)
+    drops.update(VMID=vmid, GMA=x)
+    xin_x = gm.columns[2]
+    drawing.via(xin_x, middle, "li", "m3", bottom_pad=False)
+    drawing.rect("m3", xin_x - 0.25, XIN_LINE - 0.25, xin_x + 0.25, middle)
 
-    # tails in from the left ends of their rows
-    x, y = lp.columns[1], TAIL_ROWS[1] + 0.5
-    high = lp.strap(drawing, 1)[1]
-    drawing.rect("m1", x - 0.145, high - 0.1, x + 0.145, y + 0.145)
-    drawing.rect("m1", lp_tail - 0.145, y - 0.145, x + 0.145, y + 0.145)
-    x, y = gm.columns[1], TAIL_ROWS[2] + 0.5
-    high = gm.strap(drawing, 1)[1]
-    drawing.rect("m1", x - 0.145, high - 0.1, x + 0.145, y)
-    for end in (x, gm_tail):
-        drawing.via(end, y, "m1", "m2")
-    drawing.rect("m2", gm_tail - 0.16, y - 0.16, x + 0.16, y + 0.16)
-
-    # drains down to the mirrors
-    ends = {}
-    for mos, column, net in ((lp, 0, "LPM"), (gm, 0, "GMA"), (gm, 2, "GMB")):
-        ends[net] = (mos.columns[column], mos.strap(drawing, column)[0])
-    return ends, (vmid, low)
+    # transconductor tail under the pair into row 11
+    x, y = gm.columns[1], gm.y0 - 0.6
+    low_end = gm.strap(drawing, 1)[0]
+    drawing.rect("m1", x - 0.145, y - 0.15, x + 0.145, low_end + 0.1)
+    tail_x = gm_end.columns[0]
+    high = gm_end.strap(drawing, 0)[1]
+    drawing.rect("m1", x - 0.145, y - 0.15, tail_x + 0.145, y + 0.15)
+    drawing.rect("m1", tail_x - 0.145, y - 0.15, tail_x + 0.145, high)
+    return drops
 
 
 def mirror(drawing, x0, y, l, fingers, contact_x):
@@ -628,40 +644,39 @@ def mirror(drawing, x0, y, l, fingers, contact_x):
     return mos, bar
 
 
-def mirrors(drawing, ends):
-    """The nfet mirrors under the pairs, sources on a p tap row on VSS."""
-    tap_y = MIRROR_Y - 1.2
-    x = SERVO_VSS_X
-    drawing.tap("p", 21.0, tap_y, x + 0.3, tap_y + 0.41, 1.0)
-    drawing.via(x, tap_y + 0.205, "li", "m2")
-    drawing.rect("m2", x - 0.16, VSS_RAIL, x + 0.16, tap_y + 0.205)
-    drawing.via(x, VSS_RAIL, "m2", "m3")
-    lpm, lpm_bar = mirror(drawing, 21.0, MIRROR_Y, 8.0, 2, ends["LPM"][0])
-    gmb, gmb_bar = mirror(drawing, 39.0, MIRROR_Y, 8.0, 2, ends["GMB"][0])
-    for mos in (lpm, gmb):
-        x = mos.columns[1]
-        drawing.rect("li", x - 0.085, tap_y + 0.12, x + 0.085, mos.li_low)
+def low_row(drawing):
+    """The nfets in the substrate under the well: both mirrors and the lower divider stack, sources on a p tap
+    row on VSS. Returns the x of each net's rise to the channel."""
+    drawing.tap("p", 31.5, LOW_TAP_Y, 102.9, LOW_TAP_Y + 0.41, 1.0)
+    drawing.via(SERVO_VSS_X, LOW_TAP_Y + 0.205, "li", "m2")
+    drawing.rect("m2", SERVO_VSS_X - 0.16, VSS_RAIL, SERVO_VSS_X + 0.16, LOW_TAP_Y + 0.205)
+    drawing.via(SERVO_VSS_X, VSS_RAIL, "m2", "m3")
+    lpm, lpm_bar = mirror(drawing, 31.6, MIRROR_Y, 8.0, 2, 31.745)
+    gma, gma_bar = mirror(drawing, 50.0, MIRROR_Y, 8.0, 2, 50.145)
+    lower, lower_bar = mirror(drawing, MID_HOLE[0] + 0.83, DIVIDER_Y, 20.0, 2, MID_HOLE[0] + 0.975)
+    for mos, column in ((lpm, 1), (gma, 1), (lower, 2)):
+        x = mos.columns[column]
+        drawing.rect("li", x - 0.085, LOW_TAP_Y + 0.12, x + 0.085, mos.li_low)
 
-    # diodes up to the pair drains
-    for (x, high), bar in ((ends["LPM"], lpm_bar), (ends["GMB"], gmb_bar)):
-        drawing.via(x, bar, "li", "m1", bottom_pad=False)
-        drawing.rect("m1", x - 0.145, bar, x + 0.145, high + 0.1)
+    # diodes and the lpm mirror's output up in metal2
+    rises = {}
+    for net, mos, bar in (("LPM", lpm, lpm_bar), ("GMA", gma, gma_bar), ("VMID", lower, lower_bar)):
+        x = mos.columns[0]
+        drawing.via(x, bar, "li", "m2", bottom_pad=False)
+        rises[net] = (x, bar)
+    x = lpm.columns[2]
+    drawing.via(x, MIRROR_Y + 0.5, "li", "m2")
+    rises["XLP"] = (x, MIRROR_Y + 0.5)
 
-    # xlp, gmp and gma onto their tracks
-    for mos, net in ((lpm, "XLP"), (gmb, "GMP")):
-        x, track = mos.columns[2], SERVO_TRACKS[net]
-        high = mos.strap(drawing, 2)[1]
-        drawing.rect("m1", x - 0.145, high - 0.1, x + 0.145, track)
-        drawing.via(x, track, "m1", "m2")
-    x, high = ends["GMA"]
-    track = SERVO_TRACKS["GMA"]
-    drawing.rect("m1", x - 0.145, track, x + 0.145, high + 0.1)
-    drawing.via(x, track, "m1", "m2")
-    return {"GMA": x, "GMP": gmb.columns[2]}
+    # xin drain onto the xin line
+    x = gma.columns[2]
+    drawing.via(x, MIRROR_Y + 0.5, "li", "m3")
+    drawing.rect("m3", x - 0.25, MIRROR_Y + 0.5, x + 0.25, XIN_LINE + 0.25)
+    return rises, x
 
 
-def divider(drawing, vmid_gate):
-    """The mid-rail divider: the upper stack in the isolated p-well on VMID, the lower one in the substrate."""
+def divider(drawing):
+    """The upper divider stack in the isolated p-well on VMID, VS on its drain and both gates."""
     hole_x, hole_y = MID_HOLE[0], MID_HOLE[1]
     y = hole_y + 0.6
     upper = Mos(drawing, "n", hole_x + 0.83, y, 1.0, 20.0, 2, poly=(0.5, 0.13))
@@ -670,8 +685,8 @@ def divider(drawing, vmid_gate):
     drawing.tap("p", hole_x + 0.3, y + 1.4, upper.x1, y + 1.81, 1.0)
     x = upper.columns[0]
     drawing.rect("li", x - 0.085, upper.li_low, x + 0.085, y + 1.6)
+    drawing.via(x, y + 0.5, "li", "m2", bottom_pad=False)
 
-    # vs on the drain and both gates
     vs_x = upper.columns[2]
     drawing.rect("poly", upper.gates[0], y - 0.5, vs_x + 0.185, y - 0.17)
     drawing.poly_contact(vs_x, y - 0.335)
@@ -681,65 +696,22 @@ def divider(drawing, vmid_gate):
     drawing.rect("m3", -1.5, VS_LINE - 0.2, vs_x + 0.2, VS_LINE + 0.2)
     drawing.via(-1.5, VS_LINE, "m2", "m3")
 
-    # lower stack, diode-connected on vmid, its source on the mirrors' tap row
-    lower, bar = mirror(drawing, 57.5, MIRROR_Y, 20.0, 2, 57.645)
-    x = lower.columns[2]
-    drawing.rect("li", x - 0.085, MIRROR_Y - 1.08, x + 0.085, lower.li_low)
-
-    # vmid joins the p-well, the lower stack and the reference gate
-    vmid_x = lower.columns[0]
-    drawing.via(vmid_x, bar, "li", "m1", bottom_pad=False)
-    drawing.rect("m1", vmid_x - 0.145, bar, vmid_x + 0.145, vmid_gate[1])
-    drawing.via(vmid_x, vmid_gate[1], "m1", "m2")
-    drawing.rect("m2", vmid_gate[0] - 0.16, vmid_gate[1] - 0.16, vmid_x + 0.16, vmid_gate[1] + 0.16)
-    drawing.via(upper.columns[0], y + 0.5, "li", "m1", bottom_pad=False)
-    drawing.rect("m1", vmid_x - 0.145, y + 0.355, upper.columns[0] + 0.145, y + 0.645)
-
-
-def servo_outputs(drawing, track_ends, xin_x):
-    """The output stacks into XIN, each with its diode at the far end: GMA on the nfets, GMP on the pfets."""
-    nfet = Mos(drawing, "n", 57.0, OUT_Y, 1.0, 8.0, 5, poly=(0.5, 0.13))
-    pfet = Mos(drawing, "p", 59.3, OUT_P_Y, 1.0, 8.0, 5, poly=(0.13, 0.5))
-    n_bar, p_bar = OUT_Y - 0.335, OUT_P_Y + 1.335
-    drawing.rect("poly", nfet.gates[0], OUT_Y - 0.5, nfet.columns[5] + 0.185, OUT_Y - 0.17)
-    drawing.rect("poly", pfet.gates[0], OUT_P_Y + 1.17, pfet.columns[5] + 0.185, OUT_P_Y + 1.5)
-    for mos, bar in ((nfet, n_bar), (pfet, p_bar)):
-        x = mos.columns[5]
-        drawing.poly_contact(x, bar)
-        drawing.rect("li", x - 0.085, min(bar, mos.li_low), x + 0.085, max(bar, mos.li_high))
-
-    # sources on the tap rows
-    tap_y = OUT_Y - 1.6
-    drawing.tap("p", 57.0, tap_y, SERVO_VSS_X + 0.3, tap_y + 0.41, 1.0)
-    drawing.via(SERVO_VSS_X, tap_y + 0.205, "li", "m2")
-    x = nfet.columns[4]
-    drawing.rect("li", x - 0.085, tap_y + 0.12, x + 0.085, nfet.li_low)
-    x = pfet.columns[4]
-    drawing.rect("li", x - 0.085, pfet.li_high - 0.1, x + 0.085, WELL_TAP_Y + 0.2)
-
-    # gates from their tracks
-    for mos, bar, net in ((nfet, n_bar, "GMA"), (pfet, p_bar, "GMP")):
-        x, track = mos.gate_centre(0), SERVO_TRACKS[net]
-        drawing.poly_contact(x, bar)
-        drawing.via(x, bar, "li", "m2", bottom_pad=False)
-        drawing.rect("m2", x - 0.16, min(bar, track) - 0.16, x + 0.16, max(bar, track) + 0.16)
-        drawing.rect("m2", track_ends[net] - 0.16, track - 0.16, x + 0.16, track + 0.16)
-
-    # drains onto xin
-    n_x, p_x = nfet.columns[0], pfet.columns[0]
-    drawing.via(n_x, XIN_LINE, "li", "m3", bottom_pad=False)
-    drawing.via(p_x, OUT_P_Y + 0.5, "li", "m3", bottom_pad=False)
-    drawing.rect("m3", xin_x - 0.25, XIN_LINE - 0.25, p_x + 0.25, XIN_LINE + 0.25)
-    drawing.rect("m3", p_x - 0.25, XIN_LINE - 0.25, p_x + 0.25, OUT_P_Y + 0.5)
-
 
 def servo(drawing, buses, xin_x):
     servo_well(drawing)
-    lp_tail, gm_tail = tails(drawing)
-    ends, vmid_gate = servo_pairs(drawing, lp_tail, gm_tail)
-    track_ends = mirrors(drawing, ends)
-    divider(drawing, vmid_gate)
-    servo_outputs(drawing, track_ends, xin_x)
+    lp_end, gm_end = tails(drawing)
+    drops = input_column(drawing, lp_end, gm_end)
+    rises, xin_end = low_row(drawing)
+    divider(drawing)
+
+    # channel under the well: metal1 across, metal2 up and down
+    for net, track in SERVO_TRACKS.items():
+        x, bottom = rises[net]
+        drawing.via(drops[net], track, "m1", "m2")
+        drawing.via(x, track, "m1", "m2")
+        drawing.rect("m1", drops[net] - 0.15, track - 0.15, x + 0.15, track + 0.15)
+        drawing.rect("m2", x - 0.16, bottom, x + 0.16, track)
+    drawing.rect("m3", xin_x - 0.25, XIN_LINE - 0.25, xin_end + 0.25, XIN_LINE + 0.25)
 
     # vbp across from the dac
     drawing.via(buses["VBP"], VBP_LINE, "m1", "m3")

@@ -2,7 +2,7 @@
 
 * back-to-back pair
 * at l = 1 um and vgs = 0 the channel leaks only fA, so the drain junctions and the open switch set the
-* conductance (about 86 GOhm at ff_hot) and channel mismatch does not move it
+* conductance (about 310 GOhm at ff_hot) and channel mismatch does not move it
 xma MID A A A sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmb MID B B B sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 

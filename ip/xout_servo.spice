@@ -1,10 +1,12 @@
 .subckt xout_servo VDD VSS VBP VS XIN XOUT
 
 * mid-rail reference
-* two equal nfet stacks carry one current, the upper one in an isolated pwell on VMID, so VMID sits at VS / 2.
-* Each takes 0.06 to 2 nA from VS over the corners while locked, far above the leakage at VMID
-xmidhi1 VS VS MIDHI VMID sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmidhi2 MIDHI VS VMID VMID sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* two nfet stacks carry one current, so VMID sits near VS / 2. The upper stack's body is VSS like the lower one's,
+* and its eightfold width makes up for its body effect: VMID stays within 13 mV of VS / 2 for VS of 0.55 to 1.1 V
+* at every corner. An isolated pwell on VMID would match exactly, but its junctions on that picoampere node
+* held ngspice to nanosecond steps while VS charged after power-up
+xmidhi1 VS VS MIDHI VSS sky130_fd_pr__nfet_01v8 w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xmidhi2 MIDHI VS VMID VSS sky130_fd_pr__nfet_01v8 w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xmidlo1 VMID VMID MIDLO VSS sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmidlo2 MIDLO VMID VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 

@@ -50,8 +50,8 @@ TAIL_X, TAIL_ROWS = 20.9, [33.9 - 3.14 * (n // 2) - 1.67 * (n % 2) - 0.6 * (n > 
 SPINE_X = TAIL_X + 4 * (20.0 + SD) + SD + 0.2
 WELL_TAP_Y = TAIL_ROWS[3] - 0.74
 LP_ORIGIN, CAP_ORIGIN, GM_ORIGIN = (12.0, 32.3), (10.5, 23.0), (11.0, 16.6)
-LOW_TAP_Y, DIVIDER_Y, MIRROR_Y = 2.7, 3.8, 6.6
-MID_HOLE = (59.0, 12.0, 101.09, 14.61)
+LOW_TAP_Y, FIRST_ROW_Y, SECOND_ROW_Y, UPPER_DIVIDER_Y = 2.7, 3.8, 6.6, 5.7
+LPM_X, GMA_X, DIVIDER_X = 31.6, 32.6, 59.83
 VBP_LINE, SERVO_VSS_X, SERVO_VDD_X = 5.0, 99.5, 101.8
 SERVO_TRACKS = {"LPM": 13.3, "GMA": 13.9, "XLP": 14.5, "VMID": 15.1}
 
@@ -515,16 +515,8 @@ def pseudores(drawing):
 
 
 def servo_well(drawing):
-    """The n-well on VDD over the tails and the input devices, reaching down around the upper divider's p-well,
-    with one tap row across the tails."""
-    protrusion = (MID_HOLE[0] - 1.43, MID_HOLE[1] - 1.43, SERVO_WELL[2], SERVO_WELL[1])
-    well = db.Region(db.Box(*map(grid, SERVO_WELL))) + db.Region(db.Box(*map(grid, protrusion)))
-    drawing.shapes["nwell"].insert(well.merged() - db.Region(db.Box(*map(grid, MID_HOLE))))
-
-    # deep n-well under the hole only: the well's foot is 4.6 um above the reset switch's deep n-well, short of
-    # the 6.3 um between two deep n-wells
-    x1, y1, x2, y2 = MID_HOLE
-    drawing.rect("dnwell", x1 - 1.03, y1 - 1.03, x2 + 1.03, y2 + 1.03)
+    """The n-well on VDD over the tails and the input devices, with one tap row across the tails."""
+    drawing.rect("nwell", *SERVO_WELL)
     drawing.tap("n", SERVO_WELL[0] + 0.4, WELL_TAP_Y, SPINE_X - 0.25, WELL_TAP_Y + 0.41, 0.5)
 
     # vdd down the right side
@@ -645,18 +637,24 @@ def mirror(drawing, x0, y, l, fingers, contact_x):
 
 
 def low_row(drawing):
-    """The nfets in the substrate under the well: both mirrors and the lower divider stack, sources on a p tap
-    row on VSS. Returns the x of each net's rise to the channel."""
+    """The nfets in the substrate under the well on a p tap row on VSS: the gma mirror and the lower divider
+    stack in the first row, the lpm mirror above the gma mirror. Returns the x of each net's rise to the channel."""
     drawing.tap("p", 31.5, LOW_TAP_Y, 102.9, LOW_TAP_Y + 0.41, 1.0)
     drawing.via(SERVO_VSS_X, LOW_TAP_Y + 0.205, "li", "m2")
     drawing.rect("m2", SERVO_VSS_X - 0.16, VSS_RAIL, SERVO_VSS_X + 0.16, LOW_TAP_Y + 0.205)
     drawing.via(SERVO_VSS_X, VSS_RAIL, "m2", "m3")
-    lpm, lpm_bar = mirror(drawing, 31.6, MIRROR_Y, 8.0, 2, 31.745)
-    gma, gma_bar = mirror(drawing, 50.0, MIRROR_Y, 8.0, 2, 50.145)
-    lower, lower_bar = mirror(drawing, MID_HOLE[0] + 0.83, DIVIDER_Y, 20.0, 2, MID_HOLE[0] + 0.975)
-    for mos, column in ((lpm, 1), (gma, 1), (lower, 2)):
+    lpm, lpm_bar = mirror(drawing, LPM_X, SECOND_ROW_Y, 8.0, 2, LPM_X + 0.145)
+    gma, gma_bar = mirror(drawing, GMA_X, FIRST_ROW_Y, 8.0, 2, GMA_X + 0.145)
+    lower, lower_bar = mirror(drawing, DIVIDER_X, FIRST_ROW_Y, 20.0, 2, DIVIDER_X + 0.145)
+    for mos, column in ((gma, 1), (lower, 2)):
         x = mos.columns[column]
         drawing.rect("li", x - 0.085, LOW_TAP_Y + 0.12, x + 0.085, mos.li_low)
+
+    # lpm source onto the gma source, stepping over the gma gate
+    x, step = lpm.columns[1], SECOND_ROW_Y - 1.0
+    drawing.rect("li", x - 0.085, step - 0.085, x + 0.085, lpm.li_low)
+    drawing.rect("li", x - 0.085, step - 0.085, gma.columns[1] + 0.085, step + 0.085)
+    drawing.rect("li", gma.columns[1] - 0.085, gma.li_high - 0.1, gma.columns[1] + 0.085, step + 0.085)
 
     # diodes and the lpm mirror's output up in metal2
     rises = {}
@@ -665,36 +663,37 @@ def low_row(drawing):
         drawing.via(x, bar, "li", "m2", bottom_pad=False)
         rises[net] = (x, bar)
     x = lpm.columns[2]
-    drawing.via(x, MIRROR_Y + 0.5, "li", "m2")
-    rises["XLP"] = (x, MIRROR_Y + 0.5)
+    drawing.via(x, SECOND_ROW_Y + 0.5, "li", "m2")
+    rises["XLP"] = (x, SECOND_ROW_Y + 0.5)
 
-    # xin drain onto the xin line
-    x = gma.columns[2]
-    drawing.via(x, MIRROR_Y + 0.5, "li", "m3")
-    drawing.rect("m3", x - 0.25, MIRROR_Y + 0.5, x + 0.25, XIN_LINE + 0.25)
+    # xin drain onto the xin line, its metal3 starting above the vbp line
+    x, y = gma.columns[2], VBP_LINE + 1.0
+    drawing.rect("li", x - 0.085, gma.li_high - 0.1, x + 0.085, y)
+    drawing.via(x, y, "li", "m3")
+    drawing.rect("m3", x - 0.25, y, x + 0.25, XIN_LINE + 0.25)
     return rises, x
 
 
 def divider(drawing):
-    """The upper divider stack in the isolated p-well on VMID, VS on its drain and both gates."""
-    hole_x, hole_y = MID_HOLE[0], MID_HOLE[1]
-    y = hole_y + 0.6
-    upper = Mos(drawing, "n", hole_x + 0.83, y, 1.0, 20.0, 2, poly=(0.5, 0.13))
-
-    # p-well tap along the top, on the source
-    drawing.tap("p", hole_x + 0.3, y + 1.4, upper.x1, y + 1.81, 1.0)
+    """The upper divider stack over the lower one, VS on its drain and both gates, VMID on its source straight
+    down to the lower stack's diode. A p tap on VSS runs along its top and down its right side."""
+    y = UPPER_DIVIDER_Y
+    upper = Mos(drawing, "n", DIVIDER_X, y, 8.0, 20.0, 2, poly=(0.13, 0.5))
     x = upper.columns[0]
-    drawing.rect("li", x - 0.085, upper.li_low, x + 0.085, y + 1.6)
-    drawing.via(x, y + 0.5, "li", "m2", bottom_pad=False)
+    drawing.rect("li", x - 0.085, FIRST_ROW_Y + 1.4, x + 0.085, upper.li_low + 0.1)
 
-    vs_x = upper.columns[2]
-    drawing.rect("poly", upper.gates[0], y - 0.5, vs_x + 0.185, y - 0.17)
-    drawing.poly_contact(vs_x, y - 0.335)
-    drawing.rect("li", vs_x - 0.085, y - 0.335, vs_x + 0.085, upper.li_low)
-    drawing.via(vs_x, y + 0.5, "li", "m3", bottom_pad=False)
-    drawing.rect("m3", vs_x - 0.2, y + 0.5, vs_x + 0.2, VS_LINE + 0.2)
+    vs_x, bar = upper.columns[2], y + 8.0 + 0.335
+    drawing.rect("poly", upper.gates[0], bar - 0.165, vs_x + 0.185, bar + 0.165)
+    drawing.poly_contact(vs_x, bar)
+    drawing.rect("li", vs_x - 0.085, upper.li_high - 0.1, vs_x + 0.085, bar)
+    drawing.via(vs_x, y + 4.0, "li", "m3", bottom_pad=False)
+    drawing.rect("m3", vs_x - 0.2, y + 4.0, vs_x + 0.2, VS_LINE + 0.2)
     drawing.rect("m3", -1.5, VS_LINE - 0.2, vs_x + 0.2, VS_LINE + 0.2)
     drawing.via(-1.5, VS_LINE, "m2", "m3")
+
+    top, right = bar + 0.5, upper.x1 + 0.3
+    drawing.tap("p", DIVIDER_X - 0.3, top, right + 0.41, top + 0.41, 1.0)
+    drawing.tap("p", right, LOW_TAP_Y, right + 0.41, top + 0.41, 1.0)
 
 
 def servo(drawing, buses, xin_x):

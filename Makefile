@@ -52,10 +52,10 @@ hold: layout
 
 # crossed corners, each block's shortest bench, see doc/records/crossings.md
 CROSSINGS := ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
-CROSSING_BENCHES := rneg bias_resistor stability threshold duty top clk_hold
+CROSSING_BENCHES := rneg bias_resistor stability threshold duty top clk_hold servo_stability pin_leakage
 crossings: cosim layout
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  $(SIGNOFF) sim bench/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner.$$bench || exit 1; \
+	  $(SIGNOFF) sim bench/crossings.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossings/$$corner.$$bench || exit 1; \
 	done; done
 
 # see doc/records/threshold_300.md

@@ -44,7 +44,7 @@ layout:
 
 # recorded outside CI, see doc/records/reset_ringing.md
 reset-ringing:
-	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/xo32k.toml reset_ringing --corner $$corner || exit 1; done
+	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/xo32k.toml reset_ringing --corner $$corner --out build/reset_ringing/$$corner || exit 1; done
 
 # one dwell at k_s + 2 and at the top code, see doc/records/hold.md
 hold: layout

@@ -126,15 +126,15 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| port noise voltage, nV/sqrt(Hz) | 63.3 | 57.2 | 70.2 |
-| noise factor against 4kTRm | 4.45 | 4.10 | 4.72 |
-| flicker corner, kHz | 3.1 | 3.5 | 2.6 |
-| core alone at 100 Hz offset, dBc/Hz | -147.1 | -148.1 | -146.1 |
-| squarer jitter, ns rms an edge | 4.36 | 3.97 | 5.35 |
-| L(10 Hz), dBc/Hz | -105.8 | -106.6 | -104.1 |
-| L(100 Hz) and L(1 kHz), dBc/Hz | -106.1 | -106.9 | -104.3 |
+| port noise voltage, nV/sqrt(Hz) | 62.8 | 56.4 | 70.0 |
+| noise factor against 4kTRm | 4.40 | 4.01 | 4.70 |
+| flicker corner, kHz | 3.1 | 3.4 | 2.6 |
+| core alone at 100 Hz offset, dBc/Hz | -147.1 | -148.3 | -146.1 |
+| squarer jitter, ns rms an edge | 4.35 | 4.15 | 5.33 |
+| L(10 Hz), dBc/Hz | -105.8 | -106.3 | -104.1 |
+| L(100 Hz) and L(1 kHz), dBc/Hz | -106.1 | -106.5 | -104.3 |
 
-The figures were printed by `make noise` on the working tree of commit 7f8b940 with bench/noise.sp added (`signoff sim signoff/xo32k.toml noise --corner C`), outside CI. The squarer's jitter sets the clock's phase noise at every offset shown, about 40 dB above the core's own contribution at 100 Hz. A hand estimate of the same quantities agrees: two devices at 2qI with 120 nA each give 61 nV/sqrt(Hz) across C2, and the squarer's first-stage noise lies between sqrt(kT/C) on its 15 fF node (0.53 mV) and the 1.37 mV from .noise, which puts the floor between -114 and -106 dBc/Hz.
+The figures were printed by `make noise` on commit 7bfee13, the core with its XOUT servo (`signoff sim signoff/xo32k.toml noise --corner C`), outside CI. The squarer's jitter sets the clock's phase noise at every offset shown, about 40 dB above the core's own contribution at 100 Hz. A hand estimate of the same quantities agrees: two devices at 2qI with 120 nA each give 61 nV/sqrt(Hz) across C2, and the squarer's first-stage noise lies between sqrt(kT/C) on its 15 fF node (0.53 mV) and the 1.37 mV from .noise, which puts the floor between -114 and -106 dBc/Hz.
 
 ## Supply current
 

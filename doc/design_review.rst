@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by working concrete cases through it: headroom, range, stability and start-up at the worst corner with real loads, the calibration sequences, and the CPU time of the longest runs. Every finding that could be shown was fixed in the plan, and no limit of the specification was eased. A later review of the plan added cases C1 to C3, each checked by the shortest run that could show it. The review of the first cut added R11 to R16, and its runs found C4 and C5. The review of the signed-off macro found R17 to R28, of which R23 is in the table and the others are open for the work that follows. The table gives each case, its severity, the fix or the reason for none, and the test or run that covers it. A cover marked *pending* has its own row in signoff/pending until that part is built.
+The plan was reviewed before design by working concrete cases through it: headroom, range, stability and start-up at the worst corner with real loads, the calibration sequences, and the CPU time of the longest runs. Every finding that could be shown was fixed in the plan, and no limit of the specification was eased. A later review of the plan added cases C1 to C3, each checked by the shortest run that could show it. The review of the first cut added R11 to R16, its runs found C4 and C5, and bench hold found C6. The review of the signed-off macro found R17 to R28, of which R23 is in the table and the others are open for the work that follows. The table gives each case, its severity, the fix or the reason for none, and the test or run that covers it. A cover marked *pending* has its own row in signoff/pending until that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ The plan was reviewed before design by working concrete cases through it: headro
    * - R3
      - The XIN mean and the replica node must move about 24 mV a code, but the pseudo-resistors slew only a few mV to a few tens of mV a dwell, so the search can stop high. A one-state model with preset nodes cannot show it.
      - serious
-     - The core's pair is sized near the bottom of its range (1.57 GOhm at ff_hot). The replica low-pass settles within a quarter dwell. The envelope model carries the XIN mean and the replica node as slow states.
-     - Row bias_resistor. Row calibration_lock and the recorded code-step runs at tt and ss_cold (*pending*).
+     - The XOUT servo (C6) moves the XIN mean either way, and a step of about 100 mV settles within about 23 ms. The replica low-pass settles within a quarter dwell. The envelope model carries the XIN mean and the replica node as states.
+     - Rows bias_resistor and servo_stability. Row calibration_lock and the recorded code-step runs at tt and ss_cold.
    * - R4
      - An unstarved output inverter driven by a nanoamp stage draws 110 to 240 nA of crowbar current, which takes the locked total to 285 to 390 nA.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed before design by working concrete cases through it: headro
      - After a normal lock the last dwell failed, DET_EN stops the comparator clock, and AMP_OK stays at the latched 0 while LOCKED is 1.
      - serious
      - The lock code is confirmed by one more dwell with DET_EN high and stepped up if it fails. DET_EN then falls while CLK is low, and AMP_OK is held at 1 once LOCKED is set.
-     - Row main on the top bench. Row logic_bench with a check of AMP_OK when DET_EN falls (*pending*).
+     - Row main on the top bench. Row logic_bench with a check of AMP_OK when DET_EN falls.
    * - R6
      - The plan's runs add to about 222 CPU minutes, and a model fault would rerun the whole calibration bench at three corners.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before design by working concrete cases through it: headro
      - A dwell that ends before the amplitude settles near the threshold lets code k_s - 1 pass, so the lock lands at k_s + 1.
      - moderate
      - At the first failing code k, code k + 1 is dwelt again from the decayed amplitude and kept only if it passes, otherwise the code steps up.
-     - The STEP_UP state of the calibration logic. Row calibration_lock and the logic bench with a slowly moving amplitude (*pending*).
+     - The STEP_UP state of the calibration logic. Row calibration_lock and the logic bench with a slowly moving amplitude.
    * - R9
      - Hold ripple of about 3 mV is sampled at one phase for a whole dwell, because the crystal and CLK differ by under 1 Hz, and a bench coherent with CLK sees only that phase.
      - moderate
@@ -65,13 +65,13 @@ The plan was reviewed before design by working concrete cases through it: headro
    * - C1
      - A reset pulse while the oscillator runs at 190 mV peak releases the crystal's current into C1 and C2 at an arbitrary phase, which could leave the XIN mean far from its bias, collapse the oscillation and stop the clock for seconds.
      - not shown
-     - None. At four release phases at tt, ss_cold and ff_hot the oscillation kept running. The worst phase leaves the XOUT mean near VS, where the PMOS is in triode, and the envelope stalls for some ms before it grows again, as recorded in Reset while the crystal rings.
+     - None. At four release phases at tt, ss_cold and ff_hot the oscillation kept running. Releases at a quarter and three quarters of a cycle leave the XOUT mean near a rail, and the swing falls until the XOUT servo brings the mean back within about 30 ms, then grows, as recorded in Reset while the crystal rings.
      - Bench reset_ringing, which prints the least growth over the four phases.
    * - C2
      - At ss_cold the XIN mean lags the code steps of the search, because the pseudo-resistor slews only a few mV/s, so the NMOS is too strong near k_s and the search can stop one or two codes high. A code-step run from the previous code's settled state misses it.
      - serious
-     - The recorded code-step runs start from the reset bias, and the envelope model keeps its slow states whatever those runs show. A dwell at code k_s + 1 from the code-31 reset bias at ss_cold ended 0.1 mV from the settled case, because a step down is followed within about 15 ms through the reset switch's well diode (R13). Steps up were not run.
-     - XIN mean lag after a code step (`make mean-lag`). Row calibration_lock and the code-step runs against the model (*pending*).
+     - The recorded code-step runs start from the reset bias. The XOUT servo (C6) moves the XIN mean either way, slewed at about 7 mV/ms by its output range. A dwell at code k_s + 1 from the code-31 reset bias at ss_cold ended within 0.1 mV (XIN mean) and 0.07% (peak) of the settled case. Steps up were not run.
+     - XIN mean lag after a code step (`make mean-lag`). Row calibration_lock and the code-step runs against the model.
    * - C3
      - With a dead core the crystal alone stays above the amplitude threshold for tens of ms from a preset near the threshold, and for hundreds of ms from a preset near the top-code amplitude, so rows main and startup could pass with no drive.
      - serious
@@ -86,11 +86,11 @@ The plan was reviewed before design by working concrete cases through it: headro
      - The main figure is the squarer's settling. XIN is within a few ppm of the crystal while CLK_OUT reads 46 to 92 ppm high, because the squarer's delay moves with the amplitude and with the XOUT mean.
      - serious
      - The squarer is coupled from XIN through 75 fF, whose phase is the motional current's and whose mean moves less. Its first stage has an unstarved nfet, so the edge that sets the clock hardly moves with amplitude, and the crystal preset no longer shifts the pin means (C4). The top bench prints XIN's own frequency over the same window from mid-points of its mean crossings.
-     - Rows main_tt and main, with xin_error_ppm printed beside them. Since R23 the top bench reads the frequency 1 ms after RST_N rises, where the XOUT mean still moves (C5), and row main reads 35.7 ppm at ff_hot, above the 30 ppm aim. Read 3 ms after RST_N rises the corners give 14.6, 9.1 and 18.9 ppm.
+     - Rows main_tt and main, with xin_error_ppm printed beside them. The top bench reads the frequency 1 ms after RST_N rises, at the top code, where XOUT swings from VSS to VS and both devices pull the crystal high. Row main reads 39.7, 24.4 and 45.2 ppm (XIN 40.8, 25.0 and 67.6 ppm), above the 30 ppm aim at tt and ff_hot.
    * - R13
      - The pseudo-resistor pair is minimum length, where the specification asks for long-channel devices.
      - moderate
-     - The pair is w = 1 um, l = 1 um. Its channel then leaks only femtoamperes, and the junctions and the open reset switch set 86 GOhm at ff_hot. The XIN-mean lag of case C2 was run at ss_cold from the code-31 reset bias, stepped to code 8 (k_s + 1) at A_th for one dwell. The XIN mean follows a step down within about 15 ms through the diode that the switch's p-well on XIN forms with XOUT, and the dwell ended at 140.8 mV peak against 140.9 mV from the settled bias, so no bias-assist path was added.
+     - The pair is w = 1 um, l = 1 um. Its channel then leaks only femtoamperes, and the junctions and the open reset switch set 309 GOhm at ff_hot. The XIN mean is set by the XOUT servo (C6). Stepped from the code-31 reset bias to code 8 (k_s + 1) at ss_cold, the dwell ended at 136.7 mV peak against 136.8 mV from the settled bias.
      - Row bias_resistor. Recorded in XIN mean lag after a code step (`make mean-lag`).
    * - R14
      - The mean follower in amp_det is a feedback amplifier with no stability figure.
@@ -100,7 +100,7 @@ The plan was reviewed before design by working concrete cases through it: headro
    * - R15
      - The minimum-length pair falls under 1 GOhm for a device about 18.5 mV low, about one mismatch sample in four at ff_hot.
      - serious
-     - The long-channel pair of R13. Its 30 mismatch samples at ff_hot lie between 86.36 and 86.44 GOhm, where the short pair spread from 0.87 to 2.33 GOhm.
+     - The long-channel pair of R13. Its 30 mismatch samples at ff_hot lie between 308.56 and 309.85 GOhm, where the short pair spread from 0.87 to 2.33 GOhm.
      - Row bias_resistor_mismatch (30 fixed-seed samples at ff_hot).
    * - R16
      - The threshold bench drives XIN's mean at 0.45 V, where the mean follower's mirror was trimmed, while the macro's XIN mean at the trip amplitude is 0.30 to 0.41 V, which leaves about 0.7 mV of follower offset that the bench never sees.
@@ -115,8 +115,13 @@ The plan was reviewed before design by working concrete cases through it: headro
    * - C5
      - At the locked code the XOUT mean is held only by the balance of two saturated device currents, because the pseudo-resistor pair (610 GOhm at tt, the simulator's floor) ties it to the XIN mean only through picoampere currents. In a two-second run at code 8 at tt the XOUT mean climbed from 0.21 V to 0.66 V, then jumped to VS near 1 s, and the oscillation decayed to under 1 mV.
      - serious
-     - The jump at 1 s was the crystal model's preset firing a second time (its pulse period was 1 s), not the bias. With the period at 1000 s the run settles at 155.4 mV peak with 0.40% spread over its last 500 ms. The XOUT mean still settles about 185 mV below VS, where the PMOS limits the amplitude, and its drift rate in simulation depends on gmin and reltol. Crossed reset-switch wells, which hold the XOUT mean to the XIN mean, were tried and not adopted, because at ff_hot they limit the top code's swing near 186 mV and pull the frequency 72.5 ppm (Design failures, Crossed reset-switch wells). No bias that holds the XOUT mean was added.
+     - The jump at 1 s was the crystal model's preset firing a second time (its pulse period was 1 s), not the bias. The XOUT servo (C6) holds the XOUT mean at VS / 2. In the same two-second run it reaches VS / 2 within 55 ms and stays within 3 mV of it, and the swing settles at 178.3 mV peak with 0.035% spread over the last 500 ms.
      - Bench settle_long, recorded in Long run at the locked code.
+   * - C6
+     - At ff_hot both codes collapsed within one dwell, because a switch p-well diode pulled XIN down and nothing lifted it.
+     - serious
+     - An XOUT servo into XIN, and switch p-wells on their middle node.
+     - `make hold`, rows servo_stability and pin_leakage.
    * - R23
      - CI took 1329 to 2960 s on eight cores, and its runs added up to about 247 CPU minutes (threshold 122, startup 31, top 25, clk_hold 22, model 21, envelope 10). CI must land within 120 minutes on a machine with two cores, where it would not have.
      - serious

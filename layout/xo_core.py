@@ -441,7 +441,7 @@ def chain(drawing, pin_x, y, direction):
 
 
 def pseudores(drawing):
-    """The pair on its two wells (XIN, XOUT), the reset switch in an isolated p-well on XIN, and its inverter."""
+    """The pair on its two wells (XIN, XOUT), the reset switch in an isolated p-well on its middle node, and its inverter."""
     y = 11.0
     high = max(w for w, _ in PAIR)
     a_tap = 6.0

@@ -1,6 +1,6 @@
 # xo32k datasheet
 
-xo32k is a 32.768 kHz Pierce crystal oscillator for the always-on sleep timer of a low-power SoC, on SKY130 with 1.8 V devices. A current-starved CMOS inverter in weak inversion drives an off-chip crystal between XIN and XOUT. Its starved rail VS is decoupled to VSS, so the NMOS and PMOS transconductances add and a given transconductance costs half the current of a single-device Pierce. A 5-bit binary-weighted mirror DAC sets the inverter current in steps of the 15 nA bias current. The load capacitors C1 and C2 (22 pF each, cap_mim_m3_1) and the bias pseudo-resistor are on chip.
+xo32k is a 32.768 kHz Pierce crystal oscillator for the always-on sleep timer of a low-power SoC, on SKY130 with 1.8 V devices. A current-starved CMOS inverter in weak inversion drives an off-chip crystal between XIN and XOUT. Its starved rail VS is decoupled to VSS, so the NMOS and PMOS transconductances add and a given transconductance costs half the current of a single-device Pierce. A 5-bit binary-weighted mirror DAC sets the inverter current in steps of the 15 nA bias current. The load capacitors C1 and C2 (22 pF each, cap_mim_m3_1), the bias pseudo-resistor and a servo that holds the XOUT bias are on chip.
 
 After reset the calibration logic holds each code for 16384 CLK cycles, starting at the top code. A source-follower peak detector beside a replica of the XIN mean, and a clocked StrongARM comparator, report whether the XIN swing stays above the amplitude at which the detector reads 60 mV above the replica (A_th, about 115 mV peak). The logic steps down to the lowest code that keeps amplitude-OK, adds two codes, confirms that code and locks. The oscillator then runs near twice its critical current instead of at a worst-case setting, and the detector and comparator are switched off. A self-biased, current-starved squarer fed from XIN makes CLK_OUT.
 
@@ -38,9 +38,25 @@ RST_N must stay low for at least 1 ms after VDD and IBIAS are up, because VS nee
 
 With C1 = C2 = 22 pF and the stray, the load capacitance is 12.5 pF, the critical transconductance is about 2.3 uS and the peak of |Rneg| is about 690 kOhm.
 
+## Bias of XIN and XOUT
+
+A back-to-back pair of gate-to-source-tied pfet_01v8 (w = 1 um, l = 1 um) between XIN and XOUT biases the inverter. In DC the inverter's loop fixes XIN where MN carries the DAC current, and the pair, whose channel passes only femtoamperes, cannot fix XOUT. A servo (xout_servo) therefore holds the XOUT mean at the middle of XOUT's range between VSS and VS, where both devices stay farthest from triode at the lock code's swing. A follower-integrator low-passes XOUT, and its output settles on XOUT's median with about 20 mV of 32.768 kHz ripple. Two nfet stacks divide VS in two, and an OTA compares the two and injects the difference into XIN. Current into XOUT could not do it, because MN holds XIN with microsiemens. The loop closes through the pins' C0 and stray as a Miller integrator and crosses unity near 130 to 150 Hz with the crystal and 200 to 260 Hz with only the stray. Small errors settle within a few milliseconds. A large swing needs the XIN mean to fall by n UT ln I0(A / n UT), about 0.1 V at the top code, and the OTA's range of about 0.18 nA moves that charge slowly. In a 12 ms run of the extracted core and crystal after reset at the top code, made with the netlists of the CI run of commit 7afb89d outside the benches, the low-passed XOUT rose by about 10 mV/ms and was still 69 mV under VS / 2 at tt and 3 mV under it at ff_hot 11.5 ms after the release. The reset switches across the pair and from the detector's low-pass node to XIN have their isolated p-well on their own middle node, so that no junction rectifies the swing into XIN.
+
+| Servo figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| supply current, nA | 0.59 | 0.55 | 0.64 | schematic, operating point |
+| XOUT mean against VS / 2, mV | 5.9 | 11.0 | 4.5 | extracted, pin_leakage bench (largest over codes 6 to 10 and 31) |
+| XOUT move with 100 pA into or out of XIN, mV | 41.9 | 44.2 | 41.4 | extracted, pin_leakage bench (row pin_leakage) |
+| current into or out of XIN that moves the XOUT mean by 100 mV, pA | 173 / 176 | 141 / 167 | 180 / 182 | extracted, pin_leakage bench at code 8 |
+| phase margin, worst of codes 3, 8 and 31, crystal in place and open | 68.3 | 67.4 | 69.3 | schematic of the core's blocks, AC (row servo_stability) |
+
+Current into XOUT moves the XOUT mean by under 0.1 mV, because the inverter absorbs it. Beyond the range in the table the OTA's output saturates at about 0.18 nA, and further leakage into XIN moves XOUT as the pair alone would.
+
+Held for one whole dwell on the extracted core with the crystal, the lock code (k_s + 2) ends at 171.3, 158.1 and 204.3 mV peak and the top code at 376.7, 385.7 and 328.1 mV at tt, ss_cold and ff_hot, against trip amplitudes of 112.5, 111.1 and 117.2 mV (`make hold` on commit 4af4b07, record Hold for one dwell at the lock code and the top code).
+
 ## Start-up and calibration
 
-While RST_N is low the calibration logic holds the top code (31) with the detector enabled, and transistor switches across the bias pseudo-resistors set XIN, XOUT, the replica node and the squarer's input at their operating points. After RST_N rises the crystal starts from its own noise at the top code. From a motional current of 1 nA (0.22 mV peak at XIN) the envelope model reaches amplitude-OK in 181 to 213 ms, which meets the 300 ms stretch goal. CLK_OUT stays low until the first synchronised amplitude-OK, so no edge is given before the crystal runs.
+While RST_N is low the calibration logic holds the top code (31) with the detector enabled, and transistor switches across the bias pseudo-resistors set XIN, XOUT, the replica node and the squarer's input at their operating points. After RST_N rises the crystal starts from its own noise at the top code. From a motional current of 1 nA (0.22 mV peak at XIN) the envelope model reaches amplitude-OK in 179 to 220 ms, which meets the 300 ms stretch goal. CLK_OUT stays low until the first synchronised amplitude-OK, so no edge is given before the crystal runs.
 
 Each code is held for 16384 CLK cycles (0.5 s). A code keeps amplitude-OK when the synchronised comparator flag is high in every one of the dwell's last 256 cycles. The code steps down by one after every such dwell. At the first failing code the code above it is dwelt again from the decayed amplitude, and the code steps up until one keeps amplitude-OK. That code plus two is confirmed by one more dwell, then LOCKED rises, DET_EN falls while CLK is low, AMP_OK holds 1 and the code is frozen. A search from the top code takes 29 to 30 dwells, 14.5 to 15.0 s on the model. If the top code fails its dwell, FAIL is set, CLK_OUT is held low and the top code is dwelt again, and the search resumes at the first passing dwell.
 
@@ -60,41 +76,43 @@ The XIN mean follows its large-signal level, n_n UT ln I0(A / n_n UT) below the 
 
 The model bench fits the model at each corner from transistor runs made in the same command. The unit current I_u and a common scale of the slopes n_n UT and n_p UT (which start from the core's own bias at a doubling of the current) are fitted by least squares to the envelope change of the extracted core over 400 cycles at A_th at k_s - 1 and k_s, and at 50 and 250 mV at k_s + 2. The detector slope is fitted to the detector's split at five held amplitudes, the trip amplitude is the threshold deck's worst-phase figure on transistors, and the time constant of the XIN mean is fitted from a core run with its mean preset 30 mV high against the settled run. Two further runs near the envelope zero at k_s + 2 find the zero on transistors and are not used by the fit. The replica node's time constant (0.4 ms) is the mean follower's design value.
 
-The code-step runs on the extracted core at tt and ss_cold, one dwell at k_s + 1 after a reset at the top code (record Code step from the reset bias against the envelope model), end 1.9% below and 8.7% above the model's amplitude. On transistors the XIN mean falls by 90 to 110 mV within 16 ms of the release, where the model's mean takes its fitted 57 to 65 ms. The lag of the mean moves the amplitude by less than 2% on transistors and not at all in the model, so the model carries the mean and the replica node without their reaching the envelope.
+The code-step runs on the extracted core at tt and ss_cold, one dwell at k_s + 1 after a reset at the top code (record Code step from the reset bias against the envelope model), end 2.9% and 12.9% below the model's amplitude. Nearly all of the difference arises in the first 31 ms, while the servo brings the XOUT mean up to VS / 2 and the transistor's swing dips, which the model, with no XOUT state, does not do. From then on the two grow at the same rate within 2%. On transistors the XIN mean falls by 98 to 112 mV within 16 ms of the release, because a large step is slewed by the servo's output range, where the model's mean follows its fitted 0.80 to 0.95 ms, the servo's small-signal settling. The lag of the mean moves the amplitude by less than 1% on transistors from 23 ms after the release on and not at all in the model, so the model carries the mean and the replica node without their reaching the envelope.
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/xo32k.toml` in the `.ci/run` of commit c84d18e on a clean clone, unless the table says otherwise. The Source column says what was simulated: "extracted" is the drawn xo_core from its layout, with the other blocks as schematics; "schematic" is the schematic with estimated wire loads; "model" is the envelope model with the calibration logic in d_cosim. Every run used fixed seeds and one ngspice thread.
+Every figure below was printed by `signoff run signoff/xo32k.toml` in the `.ci/run` of commit 7afb89d on a clean clone, unless the table says otherwise. The Source column says what was simulated: "extracted" is the drawn xo_core from its layout, with the other blocks as schematics; "schematic" is the schematic with estimated wire loads; "model" is the envelope model with the calibration logic in d_cosim. Every run used fixed seeds and one ngspice thread.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| rneg_top, top code | at least 350 kOhm | 425.4 | 400.1 | 432.2 | extracted, AC | rneg |
-| gm_top_70c, top code at 70 C | at least 6 x gm_crit | 7.94 | 6.62 | 9.57 | extracted, AC | rneg |
-| bias_resistor | at least 1 GOhm | 610 (1) | 662 (1) | 86.4 | schematic | bias_resistor |
-| bias_resistor_mismatch, 30 samples | at least 1 GOhm | | | 86.36 to 86.44 | schematic | bias_resistor |
-| main_tt, main | at most 100 ppm | 14.6 | 17.9 | 35.7 (5) | extracted | top |
-| startup | at most 100 ms | 1.63 | 1.63 | 1.66 | extracted | startup |
+| rneg_top, top code | at least 350 kOhm | 422.9 | 395.6 | 431.1 | extracted, AC | rneg |
+| gm_top_70c, top code at 70 C | at least 6 x gm_crit | 7.89 | 6.57 | 9.51 | extracted, AC | rneg |
+| bias_resistor | at least 1 GOhm | 967 (1) | 983 (1) | 308.5 | schematic | bias_resistor |
+| bias_resistor_mismatch, 30 samples | at least 1 GOhm | | | 308.6 to 309.9 | schematic | bias_resistor |
+| main_tt, main (5) | at most 100 ppm | 39.7 | 24.4 | 45.2 | extracted | top |
+| startup | at most 100 ms | 1.63 | 1.73 | 1.63 | extracted | startup |
 | duty at 100 / 600 mV peak | 40 to 60% | 55.4 / 52.8 | 56.4 / 53.5 | 53.6 / 50.9 | schematic | duty |
-| threshold_sigma, 30 samples | at most 8 mV | 3.89 | | | schematic | threshold |
+| threshold_sigma, 30 samples | at most 8 mV | 3.88 | | | schematic | threshold |
 | follower_stability | at least 45 deg | 87.1 | 86.6 | 87.1 | schematic, AC | stability |
-| envelope_grow at k_s + 2, 100 mVpp | above 0% | 6.83 | 6.67 | 8.08 | extracted | envelope |
-| envelope_decay at k_s + 2, 500 mVpp | above 0% | 1.95 | 1.76 | 1.54 | extracted | envelope |
+| servo_stability | at least 45 deg | 68.3 | 67.4 | 69.3 | schematic, AC | servo_stability |
+| pin_leakage, 100 pA into or out of either pin | at most 50 mV | 41.9 | 44.2 | 41.4 | extracted | pin_leakage |
+| envelope_grow at k_s + 2, 100 mVpp | above 0% | 6.69 | 6.44 | 7.99 | extracted | envelope |
+| envelope_decay at k_s + 2, 500 mVpp | above 0% | 1.38 | 1.31 | 2.30 | extracted | envelope |
 | calibration_lock | at most 1 code | 0 | 0 | 0 | model | model |
-| model_agreement | at most 15% | 3.82 | 2.60 | 4.73 | model against extracted | model |
-| i_locked | at most 300 nA | 149.0 | 161.6 (2) | 159.3 (2) | extracted | model |
-| i_locked_stretch | at most 150 nA | 149.0 | | | extracted | model |
-| t_ok_stretch | at most 300 ms | 190.8 | 212.8 | 180.7 | model | model |
+| model_agreement | at most 15% | 1.58 | 1.63 | 4.57 | model against extracted | model |
+| i_locked | at most 300 nA | 149.6 | (2) | (2) | extracted | model |
+| i_locked_stretch | at most 150 nA | 149.6 | | | extracted | model |
+| t_ok_stretch | at most 300 ms | 195.8 | 219.8 | 178.7 | model | model |
 | clk_hold, crystal open | 0 edges | 0 | 0 | 0 | extracted | clk_hold |
 | logic_bench | 0 failures | 0 | | | RTL | logic |
 | flow_route | 0 violations | 0 | | | routed logic | flow |
 | flow_slack, 5% derate | at least 0 ns | 0.104 (3) | | | routed logic | flow |
-| rneg_core (xo_core alone) | at least 350 kOhm (4) | 425.4 | 400.1 | 432.2 | extracted, AC | rneg |
+| rneg_core (xo_core alone) | at least 350 kOhm (4) | 422.9 | 395.6 | 431.1 | extracted, AC | rneg |
 
-(1) At tt and ss_cold the pair's conductance is below the simulator's minimum junction conductance (1 pS), so the figure is that floor. With a minimum conductance of 1e-15 S the pair reads about 7.6 TOhm at tt and above 100 TOhm at ss_cold.
-(2) Held to the limit at tt only, as the specification gives it. The model bench takes the locked current at tt alone, and the figures at ss_cold and ff_hot were printed by the `.ci/run` of commit 06a42ae, the last that took it at every corner. After it the locked-current run was shortened from 64 to 32 cycles, which moved the tt figure by 0.002 nA.
+(1) At tt and ss_cold the pair's conductance is below the simulator's minimum junction conductance (1 pS), so the figure is that floor.
+(2) Held to the limit at tt only, as the specification gives it, and the model bench takes the locked current at tt alone. See Supply current for the other corners.
 (3) Hold slack at the fast corner (ff, -40 C, 1.95 V). Setup slack is 9153 ns at the slow corner, because every path has most of a 30.5 us period.
 (4) From `signoff run signoff/xo_core.toml` in the same CI run, which ended SIGNOFF PASS with DRC clean, LVS matched and the layout fault caught. The core measures 217 x 146.86 um (31,868 um^2).
-(5) Read over 30 CLK_OUT periods from 1 ms after RST_N rises, while the frequency still moves with the XOUT mean (design review C5), and above the design's own aim of 30 ppm. Read from 3 ms after RST_N rises, as in earlier runs, the three corners give 14.6, 9.1 and 18.9 ppm (record Windows of the top and clk_hold benches).
+(5) Read over 30 CLK_OUT periods from 1 ms after RST_N rises, at the top code. There XOUT swings from VSS to VS, so both inverter devices leave saturation at the ends of the swing and pull the crystal high. XIN itself reads 40.8, 25.0 and 67.6 ppm high over the same window, and the figure lies above the design's own aim of 30 ppm at tt and ff_hot.
 
 The model bench's figures behind these rows, from the same run:
 
@@ -103,12 +121,12 @@ The model bench's figures behind these rows, from the same run:
 | A_th, mV peak (transistors) | 114.7 | 112.8 | 118.8 |
 | trip amplitude, mV peak (transistors, worst phase) | 112.5 | 111.1 | 117.2 |
 | k_s (predicted from the core's bias at code 6) | 6 (6) | 7 (6) | 6 (6) |
-| envelope zero at k_s + 2, mV peak (extracted) | 182.2 | 185.6 | 205.4 |
-| steady amplitude at k_s + 2, mV peak (model) | 175.2 | 180.8 | 195.7 |
-| fitted unit current, nA | 14.13 | 13.05 | 15.55 |
-| fitted slopes n_n UT / n_p UT, mV | 38.6 / 40.5 | 40.0 / 45.1 | 40.3 / 39.4 |
-| rms fit residual of abs(Rneg), % of Rm | 3.9 | 3.2 | 4.1 |
-| time constant of the XIN mean, ms | 56.8 | 64.7 | 14.0 |
+| envelope zero at k_s + 2, mV peak (extracted) | 182.2 | 185.6 | 192.1 |
+| steady amplitude at k_s + 2, mV peak (model) | 185.0 | 188.6 | 183.3 |
+| fitted unit current, nA | 15.06 | 13.75 | 14.50 |
+| fitted slopes n_n UT / n_p UT, mV | 43.2 / 45.3 | 44.2 / 50.1 | 36.5 / 35.6 |
+| rms fit residual of abs(Rneg), % of Rm | 0.2 | 0.4 | 9.1 |
+| time constant of the XIN mean, ms | 0.80 | 0.95 | 0.79 |
 | locked code (model) | 8 | 9 | 8 |
 | time to lock from reset, s (model) | 14.50 | 15.00 | 14.50 |
 
@@ -118,7 +136,7 @@ The model bench's figures behind these rows, from the same run:
 
 ![calibration on the model](search.png)
 
-The three plots are made by doc/plots.py from the run folder of the CI run above (build/signoff/xo32k/spec), as each plot's footer says. The dashed model curves in the envelope plot integrate the fitted |Rneg| from the extracted core's amplitude at cycle 20. The points in the |Rneg| plot are the rneg bench's AC figures on the extracted core at the top code. The fit is made at codes k_s - 1 to k_s + 2, and at the top code the fitted model overstates |Rneg| by 25 to 34% against the AC figures. The model uses the nominal C0, C1 and C2, while the drawn pins carry more capacitance, and at the top code the VS decoupling keeps less of the PMOS transconductance. Neither effect is seen near k_s. The calibration's figures come from codes near k_s.
+The three plots are made by doc/plots.py from the run folder of the CI run above (build/signoff/xo32k/spec), as each plot's footer says. The dashed model curves in the envelope plot integrate the fitted |Rneg| from the extracted core's amplitude at cycle 20. The points in the |Rneg| plot are the rneg bench's AC figures on the extracted core at the top code. The fit is made at codes k_s - 1 to k_s + 2, and at the top code the fitted model overstates |Rneg| by 22 to 37% against the AC figures. The model uses the nominal C0, C1 and C2, while the drawn pins carry more capacitance, and at the top code the VS decoupling keeps less of the PMOS transconductance. Neither effect is seen near k_s. The calibration's figures come from codes near k_s.
 
 ## Phase noise (estimate from .noise)
 
@@ -140,15 +158,18 @@ The figures were printed by `make noise` on commit 7bfee13, the core with its XO
 
 | Condition | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| locked at k_s + 2, detector off, 15 nA bias included (i_locked) | 149.0 | 161.6 | 159.3 | extracted, model bench (ss_cold and ff_hot from the CI run of commit 06a42ae) |
-| top code, detector and comparator on, 1.0 to 1.96 ms after reset (top bench) | 506.7 | 504.8 | 517.4 | extracted, top bench |
-| core alone at the top code (rneg bench operating point) | 479.2 | 477.5 | 480.5 | extracted, rneg bench |
+| locked at k_s + 2, detector off, 15 nA bias included (i_locked) | 149.6 | 162.2 | 159.9 | extracted, model bench at tt, locked-current deck at ss_cold and ff_hot |
+| top code, detector and comparator on, 1.0 to 1.96 ms after reset (top bench) | 506.9 | 504.9 | 517.8 | extracted, top bench |
+| core alone at the top code (rneg bench operating point) | 479.8 | 478.1 | 481.2 | extracted, rneg bench |
+| XOUT servo, included in the core's figures | 0.59 | 0.55 | 0.64 | schematic, operating point |
 | squarer at 100 / 600 mV peak into 50 fF (duty bench) | 14.3 / 13.0 | 12.1 / 9.7 | 24.5 / 23.2 | schematic, duty bench |
 
 All currents are in nA. During reset and the first dwell the DAC sits at the top code, so the macro draws about 0.5 uA. Over the search the current falls by about 15 nA a code, and after the lock the detector and comparator are off. The logic is not included, and is estimated apart from the flow's power report.
+
+The model bench takes the locked current at tt alone. At ss_cold and ff_hot the same locked-current deck (xo32k.transistor.locked_current) was run outside the benches at the model's lock code, 9 and 8, with the cells that `signoff sim signoff/xo32k.toml model` wrote on commit 4af4b07, and the corner's header and ngspice settings of that commit's bench runs.
 
 ## Layout
 
 ![xo_core layout](xo_core_layout.png)
 
-xo_core is drawn by layout/xo_core.py (klayout.db) and rendered by layout/render.py. It holds C1 and C2 as rows of cap_mim_m3_1 units with their bottom plates on VSS, the VS decoupling capacitor, the DAC's unit sources in a common-centroid array with dummies, the inverter and the pseudo-resistor with its reset switch. DRC is clean in KLayout and Magic, and LVS matches 114 devices and 12 ports (CI run of commit c84d18e).
+xo_core is drawn by layout/xo_core.py (klayout.db) and rendered by layout/render.py. It holds C1 and C2 as rows of cap_mim_m3_1 units with their bottom plates on VSS, the VS decoupling capacitor, the DAC's unit sources in a common-centroid array with dummies, the inverter, the pseudo-resistor with its reset switch, and the XOUT servo below the right half of the decoupling field. DRC is clean in KLayout and Magic, and LVS matches 175 devices and 12 ports (CI run of commit 7afb89d).

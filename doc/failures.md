@@ -126,6 +126,24 @@ Four further cuts were tried at tt and not kept. Deciding the six wide steps on 
 
 Bench hold showed that at ff_hot the core could not hold its swing for one dwell, at the lock code (k_s + 2) and at the top code (record Hold for one dwell at the lock code and the top code). The swing grew for tens of milliseconds, then the XOUT mean ran up to VS, MP went into triode, VS rose towards VDD and the crystal rang down, to 103.6 mV at the lock code and 87.4 mV at the top code against a trip amplitude of 117.2 mV. The pseudo-resistor pair passes only femtoamperes, because one of its devices always sits at Vgs = 0, and the only other DC path at XIN was the reset switch's isolated p-well, tied to XIN, which is a diode to the switch's n+ diffusion on XOUT. As the swing grows, MN's rectified current pulls the XOUT mean down, the diode conducts at every peak of XIN - XOUT, and it takes charge out of XIN. At 70 C on fast silicon it pulled the XIN mean below the level at which MN carries the DAC current, and nothing could lift it again. The detector's reset switch had the same diode from XIN to the replica low-pass node. None of the CI benches saw it: the envelope runs last 400 cycles from preset slow nodes, the whole-macro runs end within a few milliseconds, the long run at the locked code was made at tt alone, and the envelope model's first-order lag of the XIN mean can rise as well as fall.
 
+The fix holds the bias in both directions. An XOUT servo (low-passed XOUT against VS / 2, by an OTA of about 0.18 nA into XIN) sets the XIN mean, and the reset switches' p-wells in the pseudo-resistor and in the detector are tied to their middle nodes, so no junction rectifies the swing into XIN. The back-to-back pfet pair stays as it was. On the extracted core the same bench then ended the lock-code dwell at 171.3, 158.1 and 204.3 mV and the top-code dwell at 376.7, 385.7 and 328.1 mV at tt, ss_cold and ff_hot, every one above its corner's trip amplitude (`make hold` on commit 4af4b07). The two-second run at the lock code at tt settled at 178.3 mV peak with the XOUT mean within 3 mV of VS / 2 (`make settle-long` on the same commit). Rows servo_stability and pin_leakage hold the servo's loop and its tolerance of leakage at the pins in CI. A copy of the hold deck with a dead core ended the dwell 103.9 mV under the trip amplitude, and a copy of the pin-leakage bench on the schematic with the servo's transconductor tail cut printed no figure.
+
 ## Servo layout rule slips
 
-The first drawing of the XOUT servo failed DRC in three places. The upper divider stack is 41 um long in its isolated p-well, and its only p-tap sat at one end, so the far diffusion lay more than 15 um from a tap (Magic's LU.2.1). The tap now runs along the whole stack. The two n-tap rows of the servo's well overlapped, so their contacts collided (licon.2), and the vertical row now starts where the horizontal one ends. Two li joins, from the reset switch's p-tap to its middle node and between those two tap rows, stopped 0.03 and 0.12 um short of the tap's own li (li.3).
+The first drawing of the XOUT servo failed DRC in three places. The upper divider stack was 41 um long in an isolated p-well with a single p-tap at one end, so the far diffusion lay more than 15 um from a tap (Magic's LU.2.1), and the tap was run along the whole stack. The two n-tap rows of the servo's well overlapped, so their contacts collided (licon.2). Two li joins, from the reset switch's p-tap to its middle node and between those two tap rows, stopped 0.03 and 0.12 um short of the tap's own li (li.3). The divider has since moved to the substrate (Isolated p-well on the servo's mid-rail node).
+
+## Servo mid-rail reference from pfet diodes
+
+The first mid-rail reference was two equal diode-connected pfet_01v8 in series from VS, each in its own well. At VS / 2, 0.3 to 0.6 V, a pfet_01v8 is far below threshold, and the pair carried 0.4 pA at tt, which was the simulator's junction conductance and not the channels. On silicon the well leakage at VMID would have set the reference. The divider is made of nfets, which carry 3 pA (ss_cold, VS of 0.55 V) to 4 nA (ff_hot, 0.95 V) there.
+
+## XOUT servo over the locked-current budget
+
+The first servo had a folded transconductor with 8-unit tails and four-device output stacks for a quarter of each side's current. It drew 2.0 nA and raised the locked current at tt from 149.0 to 150.47 nA (model bench on commit 5a12467), over the 150 nA stretch row that it had met. A plain OTA from a 32-unit tail (about 0.18 nA) gives the same transconductance and range without the fold, and with a 16-unit low-pass tail the servo draws 0.55 to 0.64 nA. The locked current is 149.59 nA in the CI run of commit 7afb89d.
+
+## Servo loop gain lost in solver noise
+
+The servo's stability deck first broke the loop at XOUT with the usual 1e12 H and 1e6 F from 0.1 Hz. At ff_hot ngspice's AC solution was noise (unity crossings at 1 to 2 Hz, margins of 0 or -360 degrees), and it changed when an operating point was printed first. The break is now 1e10 H and 1e-3 F from 10 Hz, the deck uses KLU, whose pivoting gives a clean solution, and it sweeps only to 10 kHz, below the crystal's resonance, where the loop runs through the oscillator itself. It prints no margin when XOUT sits more than 50 mV from VS / 2 in DC or when the loop gain does not cross unity exactly once. Copies with the transconductor's inputs swapped and with both tails cut printed no margin, and a copy with a 100-fold low-pass capacitor printed 30.3 degrees.
+
+## Isolated p-well on the servo's mid-rail node
+
+The upper divider stack was first drawn in an isolated p-well tied to VMID, so that both stacks matched without body effect. While VS charged after power-up, the junctions of that p-well on a picoampere node held ngspice to steps of a few nanoseconds with about 25 iterations each, and the top bench at ff_hot did not finish within 30 minutes (`make signoff` on commit 6773f60). The upper stack now sits in the substrate at eight times the width, which puts VMID within 13 mV of VS / 2 for VS of 0.55 to 1.1 V at every corner, and the top bench at ff_hot took 203 CPU seconds on the schematic.

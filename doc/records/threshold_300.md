@@ -1,15 +1,15 @@
 # Threshold with 300 mismatch samples
 
-Bench threshold was run with 300 fixed-seed mismatch samples at tt by `make threshold-300`, which runs
+Bench threshold was run with 300 fixed-seed mismatch samples at tt on commit 4af4b07, on amp_det and amp_cmp as schematics with the extracted xo_core, and its XOUT servo, setting the XIN mean. The command was that of `make threshold-300` with three samples side by side:
 
-    signoff sim signoff/xo32k.toml threshold --corner tt --samples 300
+    signoff sim signoff/xo32k.toml threshold --corner tt --samples 300 -j 3
 
-on amp_det and amp_cmp as schematics with the extracted xo_core setting the XIN mean, with the mean follower's equal mirror and l = 2 um input pair. The run took about 2.5 hours on five cores.
+The run took 172 minutes of CPU and 58 minutes of wall time.
 
 | Figure | Value |
 |---|---|
-| sigma of the trip amplitude | 4.42 mV (row threshold_sigma, at most 8 mV) |
-| range of the trip amplitude | 100.51 to 123.61 mV peak |
-| XIN mean driven, range | 0.361 to 0.369 V |
+| sigma of the trip amplitude | 4.47 mV (row threshold_sigma, at most 8 mV) |
+| range of the trip amplitude | 101.76 to 125.17 mV peak |
+| XIN mean driven, range | 0.360 to 0.368 V |
 
-The 300-sample sigma agrees with the 30-sample figures of CI within their spread, so the threshold row holds with margin.
+The 300-sample sigma agrees with the 30-sample figure of CI (3.88 mV in the run of commit 7afb89d) within the spread that 30 samples allow, so the threshold row holds with margin.

@@ -40,7 +40,7 @@ With C1 = C2 = 22 pF and the stray, the load capacitance is 12.5 pF, the critica
 
 ## Bias of XIN and XOUT
 
-A back-to-back pair of gate-to-source-tied pfet_01v8 (w = 1 um, l = 1 um) between XIN and XOUT biases the inverter. In DC the inverter's loop fixes XIN where MN carries the DAC current, and the pair, whose channel passes only femtoamperes, cannot fix XOUT. A servo (xout_servo) therefore holds the XOUT mean at the middle of XOUT's range between VSS and VS, where both devices stay farthest from triode at the lock code's swing. A follower-integrator low-passes XOUT, and its output settles on XOUT's median with about 20 mV of 32.768 kHz ripple. Two nfet stacks divide VS in two, and an OTA compares the two and injects the difference into XIN. Current into XOUT could not do it, because MN holds XIN with microsiemens. The loop closes through the pins' C0 and stray as a Miller integrator and crosses unity near 130 to 150 Hz with the crystal and 200 to 260 Hz with only the stray. Small errors settle within a few milliseconds. A large swing needs the XIN mean to fall by n UT ln I0(A / n UT), about 0.1 V at the top code, and the OTA's range of about 0.18 nA moves that charge slowly. In a 12 ms run of the extracted core and crystal after reset at the top code, made with the netlists of the CI run of commit 7afb89d outside the benches, the low-passed XOUT rose by about 10 mV/ms and was still 69 mV under VS / 2 at tt and 3 mV under it at ff_hot 11.5 ms after the release. The reset switches across the pair and from the detector's low-pass node to XIN have their isolated p-well on their own middle node, so that no junction rectifies the swing into XIN.
+A back-to-back pair of gate-to-source-tied pfet_01v8 (w = 1 um, l = 1 um) between XIN and XOUT biases the inverter. In DC the inverter's loop fixes XIN where MN carries the DAC current, and the pair, whose channel passes only femtoamperes, cannot fix XOUT. A servo (xout_servo) therefore holds the XOUT mean at the middle of XOUT's range between VSS and VS, where both devices stay farthest from triode at the lock code's swing. A follower-integrator low-passes XOUT, and its output settles on XOUT's median with about 20 mV of 32.768 kHz ripple. Two nfet stacks divide VS in two, and an OTA compares the two and injects the difference into XIN. Current into XOUT could not do it, because MN holds XIN with microsiemens. The loop closes through the pins' C0 and stray as a Miller integrator and crosses unity between 125 and 241 Hz over codes 3, 8 and 31, with the crystal in place and open, at the three corners (servo_stability bench on commit 4af4b07). Small errors settle within a few milliseconds. A large swing needs the XIN mean to fall by n UT ln I0(A / n UT), about 0.1 V at the top code, and the OTA's range of about 0.18 nA moves that charge slowly. In a 12 ms run of the extracted core and crystal after reset at the top code, made with the netlists of the CI run of commit 7afb89d outside the benches, the low-passed XOUT rose by about 10 mV/ms and was still 69 mV under VS / 2 at tt and 3 mV under it at ff_hot 11.5 ms after the release. The reset switches across the pair and from the detector's low-pass node to XIN have their isolated p-well on their own middle node, so that no junction rectifies the swing into XIN.
 
 | Servo figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|

@@ -32,7 +32,7 @@ xo32k is a 32.768 kHz Pierce crystal oscillator macro on SKY130 for the always-o
 | VREF | analog input | 60 mV threshold reference against VSS, gate load only |
 | CLK | input | 32.768 kHz logic clock, full swing |
 | RST_N | input | active-low reset of the calibration, which also closes the bias reset switches; hold it low for at least 1 ms after VDD and IBIAS are up, because VS needs about 0.4 ms to charge |
-| CLK_OUT | output | squared crystal clock, full swing into 50 fF, held low until the first amplitude-OK after reset and while FAIL is set |
+| CLK_OUT | output | squared crystal clock, full swing into 50 fF, held low until the first amplitude-OK after reset and while FAIL is set. Into a much lighter load, such as a single gate, the duty exceeds 60%. |
 | AMP_OK | output | comparator decision while calibrating, held at 1 after the lock |
 | LOCKED, FAIL | output | calibration done, and no amplitude-OK at the top code after a dwell |
 | CODE[4:0] | output | DAC code, for test |
@@ -57,12 +57,14 @@ The figures below were printed by `signoff run signoff/xo32k.toml` in the `.ci/r
 | calibration_lock (model) | at most 1 code | 0 | 0 | 0 |
 | model_agreement | at most 15% | 1.58 | 1.63 | 4.57 |
 | i_locked | at most 300 nA (stretch 150) | 149.6 | | |
-| t_ok_stretch (model) | at most 300 ms | 195.8 | 219.8 | 178.7 |
+| t_ok_stretch, small-signal bound | at most 300 ms | 245 or more | 265 or more | 241 or more |
 | clk_hold, crystal open | 0 edges | 0 | 0 | 0 |
 | logic_bench, flow_route | 0 | 0, 0 | | |
 | flow_slack | at least 0 ns | 0.104 | | |
 
 Row main is read over 30 CLK_OUT periods from 1 ms after RST_N rises, at the top code. There XOUT swings from VSS to VS, so both inverter devices leave saturation at the ends of the swing and pull the crystal high (XIN itself reads 40.8, 25.0 and 67.6 ppm high over the same window), and the figure lies above the design's own aim of 30 ppm at tt and ff_hot. The core held for a whole dwell at the lock code and at the top code keeps its swing at every corner (`make hold`, record Hold for one dwell at the lock code and the top code).
+
+For row t_ok_stretch the run prints the envelope model's 195.8, 219.8 and 178.7 ms. The table gives in their place the time that growth at the small-signal rate (|Rneg| - Rm) / (2 Lm), with row rneg_top's figures, needs from a 1 nA motional current to the trip amplitude, so the start-up takes at least that long. The model is sooner because its fit overstates |Rneg| at the top code, and whether the 300 ms stretch goal is met is not shown.
 
 The planted faults are a DAC polarity slip drawn in both the schematic and the layout (caught by gm_top_70c), a narrow input device in the comparator (the model's search locks two codes high at every corner), a lock offset of one code in the logic (caught by the logic testbench) and an open MIM row in the core's layout (caught by LVS in signoff/xo_core.toml).
 

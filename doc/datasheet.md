@@ -15,7 +15,7 @@ After reset the calibration logic holds each code for 16384 CLK cycles, starting
 | VREF | analog input | 60 mV threshold reference against VSS, gate load only |
 | CLK | input | 32.768 kHz logic clock, full swing |
 | RST_N | input | asynchronous active-low reset of the calibration, which also closes the bias reset switches |
-| CLK_OUT | output | squared crystal clock, full swing into 50 fF, held low until the first amplitude-OK after reset and while FAIL is set |
+| CLK_OUT | output | squared crystal clock, full swing into 50 fF, held low until the first amplitude-OK after reset and while FAIL is set. Into a much lighter load, such as a single gate, the duty exceeds 60%. |
 | AMP_OK | output | synchronised comparator decision while calibrating, held at 1 after the lock |
 | LOCKED | output | calibration done, code held |
 | FAIL | output | no amplitude-OK at the top code at the end of a dwell, cleared by the next passing dwell |
@@ -34,9 +34,10 @@ RST_N must stay low for at least 1 ms after VDD and IBIAS are up, because VS nee
 | CLK | | 32.768 | | kHz |
 | Crystal (ABS07W motional model) | Rm 70 kOhm, Cm 3.4 fF, Lm 6.94 kH, C0 1.3 pF | | | |
 | Stray across the pins, off chip | | 1.5 | | pF |
-| CLK_OUT load | | | 50 | fF |
+| CLK_OUT load, at which the duty row holds | | 50 | | fF |
+| DC leakage into or out of XIN or XOUT | | | 100 | pA |
 
-With C1 = C2 = 22 pF and the stray, the load capacitance is 12.5 pF, the critical transconductance is about 2.3 uS and the peak of |Rneg| is about 690 kOhm.
+With C1 = C2 = 22 pF and the stray, the load capacitance is 12.5 pF, the critical transconductance is about 2.3 uS and the peak of |Rneg| is about 690 kOhm. With 100 pA of leakage at either pin the XOUT servo moves the XOUT mean by at most 44.2 mV (row pin_leakage). Bias of XIN and XOUT gives the leakage that moves it by 100 mV.
 
 ## Bias of XIN and XOUT
 
@@ -56,7 +57,7 @@ Held for one whole dwell on the extracted core with the crystal, the lock code (
 
 ## Start-up and calibration
 
-While RST_N is low the calibration logic holds the top code (31) with the detector enabled, and transistor switches across the bias pseudo-resistors set XIN, XOUT, the replica node and the squarer's input at their operating points. After RST_N rises the crystal starts from its own noise at the top code. From a motional current of 1 nA (0.22 mV peak at XIN) the envelope model reaches amplitude-OK in 179 to 220 ms, which meets the 300 ms stretch goal. CLK_OUT stays low until the first synchronised amplitude-OK, so no edge is given before the crystal runs.
+While RST_N is low the calibration logic holds the top code (31) with the detector enabled, and transistor switches across the bias pseudo-resistors set XIN, XOUT, the replica node and the squarer's input at their operating points. After RST_N rises the crystal starts from its own noise at the top code. From a motional current of 1 nA (0.22 mV peak at XIN), growth at the small-signal rate (|Rneg| - Rm) / (2 Lm) with the rneg bench's top-code |Rneg| of 422.9, 395.6 and 431.1 kOhm needs 245, 265 and 241 ms at tt, ss_cold and ff_hot to reach the trip amplitude of 112.5, 111.1 and 117.2 mV, and the fall of gm at large swing adds to that (figures of the CI run of commit 7afb89d). The envelope model reaches amplitude-OK in 195.8, 219.8 and 178.7 ms, sooner, because its fit, made near k_s, overstates |Rneg| at the top code (Results). Whether the 300 ms stretch goal is met is therefore not shown. CLK_OUT stays low until the first synchronised amplitude-OK, so no edge is given before the crystal runs.
 
 Each code is held for 16384 CLK cycles (0.5 s). A code keeps amplitude-OK when the synchronised comparator flag is high in every one of the dwell's last 256 cycles. The code steps down by one after every such dwell. At the first failing code the code above it is dwelt again from the decayed amplitude, and the code steps up until one keeps amplitude-OK. That code plus two is confirmed by one more dwell, then LOCKED rises, DET_EN falls while CLK is low, AMP_OK holds 1 and the code is frozen. A search from the top code takes 29 to 30 dwells, 14.5 to 15.0 s on the model. If the top code fails its dwell, FAIL is set, CLK_OUT is held low and the top code is dwelt again, and the search resumes at the first passing dwell.
 
@@ -101,7 +102,7 @@ Every figure below was printed by `signoff run signoff/xo32k.toml` in the `.ci/r
 | model_agreement | at most 15% | 1.58 | 1.63 | 4.57 | model against extracted | model |
 | i_locked | at most 300 nA | 149.6 | (2) | (2) | extracted | model |
 | i_locked_stretch | at most 150 nA | 149.6 | | | extracted | model |
-| t_ok_stretch | at most 300 ms | 195.8 | 219.8 | 178.7 | model | model |
+| t_ok_stretch (6) | at most 300 ms | 245 or more | 265 or more | 241 or more | extracted, AC, small-signal bound | rneg, model |
 | clk_hold, crystal open | 0 edges | 0 | 0 | 0 | extracted | clk_hold |
 | logic_bench | 0 failures | 0 | | | RTL | logic |
 | flow_route | 0 violations | 0 | | | routed logic | flow |
@@ -113,6 +114,7 @@ Every figure below was printed by `signoff run signoff/xo32k.toml` in the `.ci/r
 (3) Hold slack at the fast corner (ff, -40 C, 1.95 V). Setup slack is 9153 ns at the slow corner, because every path has most of a 30.5 us period.
 (4) From `signoff run signoff/xo_core.toml` in the same CI run, which ended SIGNOFF PASS with DRC clean, LVS matched and the layout fault caught. The core measures 217 x 146.86 um (31,868 um^2).
 (5) Read over 30 CLK_OUT periods from 1 ms after RST_N rises, at the top code. There XOUT swings from VSS to VS, so both inverter devices leave saturation at the ends of the swing and pull the crystal high. XIN itself reads 40.8, 25.0 and 67.6 ppm high over the same window, and the figure lies above the design's own aim of 30 ppm at tt and ff_hot.
+(6) Worked out from row rneg_top and the trip amplitude of the same run, which does not print it. It is a lower bound from the top code's small-signal growth, not a start-up time. Start-up and calibration gives its figures and the model's.
 
 The model bench's figures behind these rows, from the same run:
 
@@ -164,7 +166,7 @@ The figures were printed by `make noise` on commit 7bfee13, the core with its XO
 | XOUT servo, included in the core's figures | 0.59 | 0.55 | 0.64 | schematic, operating point |
 | squarer at 100 / 600 mV peak into 50 fF (duty bench) | 14.3 / 13.0 | 12.1 / 9.7 | 24.5 / 23.2 | schematic, duty bench |
 
-All currents are in nA. During reset and the first dwell the DAC sits at the top code, so the macro draws about 0.5 uA. Over the search the current falls by about 15 nA a code, and after the lock the detector and comparator are off. The logic is not included, and is estimated apart from the flow's power report.
+All currents are in nA. During the first dwell the DAC sits at the top code, so the macro draws about 0.5 uA. While RST_N is low the detector's hold precharge conducts against its followers, and the macro draws several microamperes. Over the search the current falls by about 15 nA a code, and after the lock the detector and comparator are off. The logic is not included, and is estimated apart from the flow's power report.
 
 The model bench takes the locked current at tt alone. At ss_cold and ff_hot the same locked-current deck (xo32k.transistor.locked_current) was run outside the benches at the model's lock code, 9 and 8, with the cells that `signoff sim signoff/xo32k.toml model` wrote on commit 4af4b07, and the corner's header and ngspice settings of that commit's bench runs.
 

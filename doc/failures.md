@@ -147,3 +147,7 @@ The servo's stability deck first broke the loop at XOUT with the usual 1e12 H an
 ## Isolated p-well on the servo's mid-rail node
 
 The upper divider stack was first drawn in an isolated p-well tied to VMID, so that both stacks matched without body effect. While VS charged after power-up, the junctions of that p-well on a picoampere node held ngspice to steps of a few nanoseconds with about 25 iterations each, and the top bench at ff_hot did not finish within 30 minutes (`make signoff` on commit 6773f60). The upper stack now sits in the substrate at eight times the width, which puts VMID within 13 mV of VS / 2 for VS of 0.55 to 1.1 V at every corner, and the top bench at ff_hot took 203 CPU seconds on the schematic.
+
+## Datasheet claims wider than the runs
+
+Four statements of the datasheet said more than the runs behind them. The start-up sentence took the envelope model's 179 to 220 ms from 1 nA as the circuit's, but the model's fit overstates the top code's |Rneg|. Growth at the rneg bench's AC figures of the CI run of commit 7afb89d alone needs 245, 265 and 241 ms to reach the trip amplitude, so the stretch goal is not shown. The supply paragraph gave about 0.5 uA during reset, while the top bench's netlist of the CI run of commit c2ba53b, run outside the benches to 0.95 ms with RST_N low, averaged 4.47, 1.73 and 8.18 uA at tt, ss_cold and ff_hot over its last 0.25 ms, because the detector's hold precharge conducts against the followers. The CLK_OUT load was given only as a maximum of 50 fF, while a copy of that run's duty deck with 1 fF loads read 63.7 / 61.1, 63.5 / 60.6 and 62.8 / 60.3% at 100 / 600 mV peak, because the slow rising edge into 50 fF is what brings the duty down. No tolerance of pin leakage was given at all. The datasheet now states the small-signal bound, the reset current, 50 fF as the load at which the duty row holds, and 100 pA of leakage at either pin as row pin_leakage holds it.

@@ -48,7 +48,7 @@ A back-to-back pair of gate-to-source-tied pfet_01v8 (w = 1 um, l = 1 um) betwee
 | supply current, nA | 0.59 | 0.55 | 0.64 | schematic, operating point |
 | XOUT mean against VS / 2, mV | 5.9 | 11.0 | 4.5 | extracted, pin_leakage bench (largest over codes 6 to 10 and 31) |
 | XOUT move with 100 pA into or out of XIN, mV | 41.9 | 44.2 | 41.4 | extracted, pin_leakage bench (row pin_leakage) |
-| current into or out of XIN that moves the XOUT mean by 100 mV, pA | 173 / 176 | 141 / 167 | 180 / 182 | extracted, pin_leakage bench at code 8 |
+| current into or out of XIN that moves the XOUT mean by 100 mV, pA | 176 / 173 | 167 / 141 | 182 / 180 | extracted, pin_leakage bench at code 8 |
 | phase margin, worst of codes 3, 8 and 31, crystal in place and open | 68.3 | 67.4 | 69.3 | schematic of the core's blocks, AC (row servo_stability) |
 
 Current into XOUT moves the XOUT mean by under 0.1 mV, because the inverter absorbs it. Beyond the range in the table the OTA's output saturates at about 0.18 nA, and further leakage into XIN moves XOUT as the pair alone would.

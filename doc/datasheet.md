@@ -37,7 +37,7 @@ RST_N must stay low for at least 1 ms after VDD and IBIAS are up, because VS nee
 | CLK_OUT load, at which the duty row holds | | 50 | | fF |
 | DC leakage into or out of XIN or XOUT | | | 100 | pA |
 
-With C1 = C2 = 22 pF and the stray, the load capacitance is 12.5 pF, the critical transconductance is about 2.3 uS and the peak of |Rneg| is about 690 kOhm. With 100 pA of leakage at either pin the XOUT servo moves the XOUT mean by at most 44.2 mV (row pin_leakage). Bias of XIN and XOUT gives the leakage that moves it by 100 mV.
+With C1 = C2 = 22 pF and the stray, the load capacitance is 12.5 pF, the critical transconductance is about 2.3 uS and the peak of |Rneg| is about 690 kOhm. Bias of XIN and XOUT gives what leakage at the pins does to the bias.
 
 ## Bias of XIN and XOUT
 

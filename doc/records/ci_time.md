@@ -17,7 +17,7 @@ CI must land within 120 minutes on a machine with two cores, so `.ci/run` is hel
 
 All these runs were made on this machine (eight cores) with an empty HOME. The run of 7afb89d shared the machine with other simulations for part of its time. The run before predates the CPU line of `.ci/run`, so its CPU time was read with the shell's `times` around it, and it shared the machine with other simulations for part of its time. The review's split of the run folders before was threshold 122, startup 31, top 25, clk_hold 22, model 21, envelope 10, faults 8, flow 4 and the rest 4 CPU minutes.
 
-The last five runs simulate the same circuits with the same benches, because the commits after 85f3890 change only documents and the Makefile's list of built inputs, and they printed the same figures. The runs of 1497bbc and 392f1d6 are over the 130 minute budget. In the session of the runs of c5731e4 and 1497bbc single benches also took longer on this machine with nothing else running: servo_stability at tt took 6.7 s of CPU and pin_leakage at tt 51.4 s, against 5.4 and 44.6 s with up to four benches side by side (Each bench a corner), and `make` on a fresh clone 7.6 minutes against 3.5 minutes. That points to the machine's speed in that session, which was not otherwise measured, and the budget was not met there. The run of 392f1d6, which changes only documents after 1497bbc and printed the same worst-corner figures in its report, is over the budget too. In its session servo_stability at tt alone took 7.0 s of CPU (6.79 s user), and `make` on a fresh clone 5.0 minutes.
+The last five runs simulate the same circuits with the same benches, because the commits after 85f3890 change only documents and the Makefile's list of built inputs, and they printed the same figures (for 392f1d6, the worst-corner figures of its report were compared). The runs of 1497bbc and 392f1d6 are over the 130 minute budget. In the session of the runs of c5731e4 and 1497bbc single benches also took longer on this machine with nothing else running: servo_stability at tt took 6.7 s of CPU and pin_leakage at tt 51.4 s, against 5.4 and 44.6 s with up to four benches side by side (Each bench a corner), and `make` on a fresh clone 7.6 minutes against 3.5 minutes. That points to the machine's speed in that session, which was not otherwise measured, and the budget was not met there. In the session of the run of 392f1d6, servo_stability at tt alone took 7.0 s of CPU (6.79 s user), and `make` on a fresh clone 5.0 minutes.
 
 ## Each bench a corner
 
